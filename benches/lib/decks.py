@@ -1,0 +1,147 @@
+"""The whole circuit's benches: the calibration transient and the static runs after it.
+
+Both decks hold the same cells in the same instance order under the same header, so that a
+mismatch sample draws the same devices in each. Bench elements (sources, bridges, d_cosim)
+draw nothing.
+"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+PERIOD = 250e-9
+RAMP = 2e-6          # vdd and vddd rise from 0 V
+RESET_RELEASE = 3e-6
+AFTER_DONE = 1.5e-6  # idle window after done for the supply current
+
+CONTROLS = ["done", "cclk", "arm", "sb4", "sb3", "sb2", "sb1", "sb0", "sa4", "sa3", "sa2", "sa1", "sa0",
+            "smp", "en", "vcm_fast", "c5", "c4", "c3", "c2", "c1", "c0"]
+
+
+def common(header, netlist):
+    return f"""\
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/cells/filter_core.spice"
+.include "{ROOT}/cells/biquad.spice"
+"""
+
+
+def circuit(source, supply, clock, controls):
+    """The biquad with the bench around it.
+
+    source: the sensor's current source line (node iin_src), supply: vdd and vddd sources,
+    clock: the clock and reset sources, controls: the elements that drive the control pins.
+    """
+    return f"""\
+{supply}
+vss vss 0 0
+
+* reference 1.20 v through 2 kohm, bias 10 ua through 10 mohm
+vref vref0 0 1.2
+rref vref0 vref 2k
+ibias vdd ibias pwl(0 0 {RAMP} 10u)
+rbias vdd ibias 10meg
+
+* sensor: 1 mohm parallel 2 pf, returned to a 1.2 v bias
+vsens sens 0 1.2
+rsens iin sens 1meg
+csens iin sens 2p
+{source}
+
+* outputs into the adc's virtual ground through 0 v sensing sources
+vadc adc 0 1.2
+vlp ilp adc 0
+vbp ibp adc 0
+vlp2 ilp2 adc 0
+vhp ihp 0 0
+
+{clock}
+{controls}
+
+xbq iin ilp ibp ihp ilp2 vref ibias clk c0 c1 c2 c3 c4 c5 vcm_fast en smp
++ sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 arm cclk cmp vdd vddd vss biquad
+"""
+
+
+def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None):
+    """Calibration from a supply ramp and reset, the controller running in Icarus through d_cosim."""
+    stop = stop or RESET_RELEASE + 24e-6 + AFTER_DONE
+    half = vddd / 2
+    supply = f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})\nvlog vddd 0 pwl(0 0 {RAMP} {vddd})"
+    clock = f"""\
+* 4 mhz clock and reset, 2 ns edges
+vclk clk0 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
+rclk clk0 clk 1k
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vddd})"""
+    outputs = " ".join(f"{name}_d" for name in CONTROLS)
+    pins = " ".join(CONTROLS)
+    controls = f"""\
+* controller
+.model logic_in adc_bridge in_low={half - 0.1:.3f} in_high={half + 0.1:.3f} rise_delay=100p fall_delay=100p
+.model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={half:.3f} input_load=1p t_rise=2n t_fall=2n
+.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+ain [cmp rst_n clk0] [cmp_d rst_n_d clk_d] logic_in
+actrl [cmp_d rst_n_d clk_d] [{outputs}] ctrl
+aout [{outputs}] [{pins}] logic_out"""
+    measures = f"""\
+.save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup) v(xbq.vg) v(xbq.vcm) v(cmp)
+.tran 1n {stop:.4g} 0 5n
+.meas tran t_done when v(done)={half} rise=1
+.meas tran t_cal_us param='(t_done-{RESET_RELEASE})*1e6'
+.meas tran idd_avg avg i(vsup) from={stop - 1e-6:.4g} to={stop:.4g}
+.meas tran idd_ma param='abs(idd_avg)*1e3'
+""" + "\n".join(f".meas tran bit{index} find v(c{index}) at={stop:.4g}" for index in range(6)) + f"""
+.meas tran vg_tran_v find v(xbq.vg) at={stop:.4g}
+.meas tran vcm_tran_v find v(xbq.vcm) at={stop:.4g}
+"""
+    return (f"calibration transient\n{common(header, netlist)}"
+            + circuit(source, supply, clock, controls) + measures
+            + ".control\nset num_threads=1\nrun\nrusage totalcputime\n.endc\n.end\n")
+
+
+def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses=""):
+    """The circuit after done: the code as static logic levels, every other control at rest."""
+    supply = f"vsup vdd 0 {vdd}\nvlog vddd 0 {vddd}"
+    clock = "vclk clk 0 0\n"
+    levels = {name: 0.0 for name in CONTROLS}
+    levels.update({f"c{bit}": vddd * (code >> bit & 1) for bit in range(6)})
+    controls = "* controls at rest, code as logic levels\n" + "\n".join(
+        f"vc_{name} {name} 0 {levels[name]}" for name in CONTROLS if name != "done")
+    return (f"static run at code {code}\n{common(header, netlist)}"
+            + circuit(source, supply, clock, controls) + analyses + "\n.end\n")
+
+
+def ac_analyses(vddd, uncal_code):
+    """f0 and Q from the -3 dB points of the bp output, lp gain at 1 khz; then again at the reset code."""
+    bits = "\n".join(f"alter vc_c{bit} dc = {vddd * (uncal_code >> bit & 1)}" for bit in range(6))
+    return f"""\
+.control
+set num_threads=1
+op
+let vg_op_v = v(xbq.vg)
+print vg_op_v
+ac dec 400 1k 10meg
+let bp = mag(i(vbp))
+let lp = mag(i(vlp))
+meas ac bp_peak max bp
+let bp_edge = bp_peak/sqrt(2)
+set edge = "$&bp_edge"
+meas ac f_low when bp=$edge rise=1
+meas ac f_high when bp=$edge fall=1
+meas ac lp_dc find lp at=1k
+let f0_mhz = sqrt(f_low*f_high)/1e6
+let q = sqrt(f_low*f_high)/(f_high-f_low)
+let lp_gain_db = 20*log10(lp_dc)
+print f0_mhz q lp_gain_db
+{bits}
+ac dec 400 1k 10meg
+let bp = mag(i(vbp))
+meas ac bp_peak_uncal max bp
+let bp_edge = bp_peak_uncal/sqrt(2)
+set edge = "$&bp_edge"
+meas ac f_low_uncal when bp=$edge rise=1
+meas ac f_high_uncal when bp=$edge fall=1
+let f0_uncal_mhz = sqrt(f_low_uncal*f_high_uncal)/1e6
+print f0_uncal_mhz
+.endc"""

@@ -1,0 +1,52 @@
+"""Running ngspice for the command benches, under signoff's environment."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import spiceout
+
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|doAnalyses|"
+                   r"run simulation\(s\) aborted|Unable to open|no such vector|failed to|can't find", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """What signoff gives a command bench; a missing entry stops the bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def ngspice(deck_text, folder, name, minutes=10):
+    """Write and run one deck in folder; return its log. Any error in the log fails the run."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
+    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()[:160]}; see {log}")
+    return text
+
+
+def cpu_seconds(text):
+    match = re.search(rf"Total (?:CPU|analysis) time(?: \(seconds\))?\s*=\s*({spiceout.NUMBER})", text)
+    if not match:
+        raise spiceout.SpiceOutputError("the log holds no CPU time")
+    return float(match[1])

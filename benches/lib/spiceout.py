@@ -1,0 +1,65 @@
+"""Readers for ngspice's batch output."""
+
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_][\w.#]*)\s*=\s*({NUMBER})(?:\s|$)")
+THD = re.compile(rf"\bTHD:\s*({NUMBER})\s*%")
+
+
+class SpiceOutputError(ValueError):
+    pass
+
+
+def values(text):
+    """Every 'name = number' line, the last one winning. Names are lower case."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def need(found, *names):
+    """The named values, in order; a missing one is an error, never a zero."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceOutputError(f"ngspice printed no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def thd_percent(text):
+    """The THD of the last Fourier analysis in the log, in percent."""
+    matches = THD.findall(text)
+    if not matches:
+        raise SpiceOutputError("the log holds no Fourier analysis")
+    return float(matches[-1])
+
+
+def noise_terms(text):
+    """Integrated output noise per source from 'print all' in the noise2 plot: {source: volts rms}."""
+    terms = {}
+    for name, number in re.findall(rf"(?m)^\s*onoise_([\w.#]+)\s*=\s*({NUMBER})\s*$", text):
+        terms[name.lower()] = float(number)
+    if "total" not in terms:
+        raise SpiceOutputError("the log holds no integrated output noise (onoise_total)")
+    return terms
+
+
+def group_noise(terms, groups):
+    """Root-sum-square of the integrated noise per group of sources.
+
+    groups maps a group's name to a regular expression on the source name; a source falls into the
+    first group that matches, and the rest into 'other'. The total is kept as it was printed.
+    """
+    power = {name: 0.0 for name in groups}
+    power["other"] = 0.0
+    for source, volts in terms.items():
+        if source == "total":
+            continue
+        group = next((name for name, pattern in groups.items() if re.search(pattern, source)), "other")
+        power[group] += volts ** 2
+    rms = {name: value ** 0.5 for name, value in power.items()}
+    rms["total"] = terms["total"]
+    return rms

@@ -1,0 +1,116 @@
+.subckt dxcc y xp xn zp zn zo vcm ib vdd vss
+
+* bias
+xpb ib ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 ua from ib, unit of every pmos mirror
+xpbn vbn ib vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 ua into the sink reference
+xnb vbn vbn sb vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ degenerated like the sinks, so the ratio holds
+xrb sb vss vss rppd w=1u l=184u $ 48 kohm, about 0.3 v
+xpbn2 vbn2 ib vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 ua
+xnb2 vbn2 vbn2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ plain reference for the small sinks
+xpbc vbnc ib vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 ua
+xnbc vbnc vbnc vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, vbnc about vt + 0.6 v
+xnbpc vbpc vbn2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3 ua
+xpbpc vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, vbpc about vdd - 1.2 v
+xwb1 vbn vss cparasitic c=20f
+xwb2 vbnc vss cparasitic c=20f
+xwb3 vbpc vss cparasitic c=20f
+xwb4 ib vss cparasitic c=20f
+
+* class-ab stacks, shared by both output stages
+xpabn vabn ib vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 ua
+xnabn2 vabn vabn xabn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the floating nmos
+xnabn1 xabn xabn vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1/4 of the output nmos, 8 ua quiescent
+xpabp1 xabp xabp vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1/4 of the output pmos
+xpabp2 vabp vabp xabp xabp sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ copy of the floating pmos, well at source
+xnabp vabp vbn2 vss vss sg13_hv_nmos w=1.33u l=2u ng=1 as=0.45p ad=0.45p ps=3.34u pd=3.34u $ 2 ua
+xwb5 vabn vss cparasitic c=20f
+xwb6 vabp vss cparasitic c=20f
+
+* xp follower: input pair
+xpta sa ib vdd vdd sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 24 ua tail
+xpia fa1 xp sa sa sg13_hv_pmos w=120u l=0.6u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ weak inversion for noise, well at the tail
+xpib fa2 y sa sa sg13_hv_pmos w=120u l=0.6u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ matched to xpia
+
+* xp follower: folded cascode
+xnka1 fa1 vbn ra1 vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 16 ua sink, 4 ua branch
+xra1 ra1 vss vss rppd w=2.67u l=184u $ degeneration for low sink noise
+xnka2 fa2 vbn ra2 vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as xnka1
+xra2 ra2 vss vss rppd w=2.67u l=184u
+xnca1 pa1 vbnc fa1 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
+xnca2 na vbnc fa2 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
+xpma1 ta1 pa1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror, vsd about 0.4 v under the cascode
+xpma2 ta2 pa1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output
+xpca1 pa1 vbpc ta1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
+xpca2 pa vbpc ta2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
+xnfa pa vabn na vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ floating class-ab control
+xpfa na vabp pa pa sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ floating class-ab control
+
+* xp output and its zp, zo copies
+xpoxp uxp pa vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ 8 ua quiescent, short for a light gate node
+xpcxp xp vbpc uxp vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ same vds as the copies
+xnoxp dxp na vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 ua quiescent
+xncxp xp vbnc dxp vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same vds as the copies
+xpozp uzp pa vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ copy of xpoxp
+xpczp zp vbpc uzp vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xnozp dzp na vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of xnoxp
+xnczp zp vbnc dzp vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpozo uzo pa vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ copy of xpoxp
+xpczo zo vbpc uzo vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xnozo dzo na vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of xnoxp
+xnczo zo vbnc dzo vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* xp compensation
+* The miller current leaves xp without passing the resistor, so the z copies carry it too
+* (about 6% in quadrature at 1 MHz). Keep these capacitors as small as the phase margin allows.
+xccap xp kap cap_cmim w=16.3u l=16.3u $ 0.4 pf
+xrzap kap pa vss rppd w=1u l=38.5u $ 10 kohm, moves the zero into the left half plane
+xccan xp kan cap_cmim w=16.3u l=16.3u $ 0.4 pf
+xrzan kan na vss rppd w=1u l=38.5u $ 10 kohm
+
+* xn stage: two pairs force xn - vcm = vcm - y
+* Both pairs see the full 150 mv, so they run near moderate inversion: deep weak
+* inversion made the xn slope error several percent at the range ends.
+xptb1 sb1 ib vdd vdd sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ 48 ua tail
+xpib1a fb1 y sb1 sb1 sg13_hv_pmos w=90u l=1.2u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u $ linear to 150 mv, well at the tail
+xpib1b fb2 vcm sb1 sb1 sg13_hv_pmos w=90u l=1.2u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
+xptb2 sb2 ib vdd vdd sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ 48 ua tail
+xpib2a fb1 xn sb2 sb2 sg13_hv_pmos w=90u l=1.2u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u $ matched to the y pair
+xpib2b fb2 vcm sb2 sb2 sg13_hv_pmos w=90u l=1.2u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
+
+* xn stage: folded cascode
+xnkb1 fb1 vbn rb1 vss sg13_hv_nmos w=52u l=1u ng=1 as=17.68p ad=17.68p ps=104.7u pd=104.7u $ 52 ua sink, 4 ua branch
+xrb1 rb1 vss vss rppd w=8.67u l=184u
+xnkb2 fb2 vbn rb2 vss sg13_hv_nmos w=52u l=1u ng=1 as=17.68p ad=17.68p ps=104.7u pd=104.7u $ as xnkb1
+xrb2 rb2 vss vss rppd w=8.67u l=184u
+xncb1 pb1 vbnc fb1 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
+xncb2 nb vbnc fb2 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
+xpmb1 tb1 pb1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror
+xpmb2 tb2 pb1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output
+xpcb1 pb1 vbpc tb1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
+xpcb2 pb vbpc tb2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
+xnfb pb vabn nb vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ floating class-ab control
+xpfb nb vabp pb pb sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ floating class-ab control
+
+* xn output and its zn copy
+xpoxn uxn pb vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ as xpoxp
+xpcxn xn vbpc uxn vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xnoxn dxn nb vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xnoxp
+xncxn xn vbnc dxn vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpozn uzn pb vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ copy of xpoxn
+xpczn zn vbpc uzn vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xnozn dzn nb vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of xnoxn
+xnczn zn vbnc dzn vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* xn compensation
+xccbp xn kbp cap_cmim w=16.3u l=16.3u $ 0.4 pf
+xrzbp kbp pb vss rppd w=1u l=38.5u $ 10 kohm
+xccbn xn kbn cap_cmim w=16.3u l=16.3u $ 0.4 pf
+xrzbn kbn nb vss rppd w=1u l=38.5u $ 10 kohm
+
+* long output nets
+xwxp xp vss cparasitic c=20f
+xwxn xn vss cparasitic c=20f
+xwzp zp vss cparasitic c=20f
+xwzn zn vss cparasitic c=20f
+xwzo zo vss cparasitic c=20f
+.ends

@@ -1,0 +1,34 @@
+* filter_core: two conveyors, the balanced triode resistors, the integrating capacitors and the replica
+
+.subckt filter_core iin ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb smp sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4
++ run enb vdd vss
+
+* first integrator: the input node (n1) sums the source, zn1 and zn2
+xdx1 iin xp1 xn1 n2 iin ibp vcm ib1 vdd vss dxcc
+xc1 iin ihp cap_cmim w=108.6u l=108.6u     ; 17.7 pf: n1 also carries the source's 2 pf and a second z output
+
+* second integrator
+xdx2 n2 xp2 xn2 ilp iin ilp2 vcm ib2 vdd vss dxcc
+xc2 n2 vss cap_cmim w=115.47u l=115.47u   ; 20 pf
+
+* r1 and r2, each two halves between its conveyor's xp and xn
+xr1a xp1 vg m1 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u   ; 38 um2 per half for matching
+xr1b m1 vg xn1 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u
+xr2a xp2 vg m2 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u
+xr2b m2 vg xn2 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u
+
+* replica, sampling m1 and m2
+xrep ca cb m1 m2 vg smp sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 run enb vdd vss replica
+
+* wire loads on the long nets
+xwn1 iin vss cparasitic c=60f
+xwn2 n2 vss cparasitic c=60f
+xwxp1 xp1 vss cparasitic c=30f
+xwxn1 xn1 vss cparasitic c=30f
+xwxp2 xp2 vss cparasitic c=30f
+xwxn2 xn2 vss cparasitic c=30f
+xwm1 m1 vss cparasitic c=20f
+xwm2 m2 vss cparasitic c=20f
+xwvg vg vss cparasitic c=100f
+
+.ends filter_core

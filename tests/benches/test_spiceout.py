@@ -1,0 +1,69 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+from lib import spiceout  # noqa: E402
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+
+
+def test_values_reads_meas_and_print_lines():
+    text = (CASES / "ngspice_values.log").read_text()
+    found = spiceout.values(text)
+    assert found["t_cal_us"] == pytest.approx(23.41)
+    assert found["idd_ma"] == pytest.approx(0.5123)
+    assert found["vg_op_v"] == pytest.approx(-2.5e-3)
+    # the last print wins
+    assert found["f0_mhz"] == pytest.approx(1.0021)
+
+
+def test_values_ignores_tables_and_words():
+    found = spiceout.values("Index   time   v(out)\n0  1.0e-9  2.0\nnode = xbq.vg\n")
+    assert found == {}
+
+
+def test_need_fails_on_missing_value():
+    with pytest.raises(spiceout.SpiceOutputError, match="q"):
+        spiceout.need({"f0_mhz": 1.0}, "f0_mhz", "q")
+
+
+def test_garbled_number_is_not_read():
+    assert spiceout.values("f0_mhz = 1.0.2x\nq = nan\n") == {}
+
+
+def test_thd_reads_last_fourier_block():
+    text = (CASES / "ngspice_fourier.log").read_text()
+    assert spiceout.thd_percent(text) == pytest.approx(0.8123)
+    assert 20 * math.log10(spiceout.thd_percent(text) / 100) == pytest.approx(-41.806, abs=1e-3)
+
+
+def test_thd_missing_fails():
+    with pytest.raises(spiceout.SpiceOutputError):
+        spiceout.thd_percent("No. of Data Rows : 12\n")
+
+
+def test_noise_groups_root_sum_square():
+    text = (CASES / "ngspice_noise.log").read_text()
+    terms = spiceout.noise_terms(text)
+    groups = spiceout.group_noise(terms, {"resistors": r"xr[12][ab]", "conveyor1": r"xdx1\."})
+    assert groups["resistors"] == pytest.approx(math.hypot(3e-9, 4e-9))
+    assert groups["conveyor1"] == pytest.approx(2e-9)
+    assert groups["other"] == pytest.approx(1e-9)
+    assert groups["total"] == pytest.approx(6e-9)
+
+
+def test_noise_group_order_decides_overlap():
+    terms = {"xcore.xdx1.xr1a": 3e-9, "total": 3e-9}
+    first = spiceout.group_noise(terms, {"a": r"xdx1", "b": r"xr1a"})
+    second = spiceout.group_noise(terms, {"b": r"xr1a", "a": r"xdx1"})
+    assert first["a"] == pytest.approx(3e-9) and first["b"] == 0
+    assert second["b"] == pytest.approx(3e-9) and second["a"] == 0
+
+
+def test_noise_without_total_fails():
+    with pytest.raises(spiceout.SpiceOutputError):
+        spiceout.noise_terms("onoise_xr1 = 1e-9\n")

@@ -1,0 +1,273 @@
+`timescale 1ns/1ps
+
+module tb_cal_ctrl;
+
+    localparam real PERIOD        = 250.0;
+    localparam int  DONE_LIMIT    = 160;     // periods from reset release
+    localparam real ERROR_LIMIT   = 0.75;    // codes
+    localparam real SKEW          = 0.25;    // codes, set by the kick divider's k
+
+    localparam logic [4:0] TAP_HIGH   = 5'b00001;
+    localparam logic [4:0] TAP_HIGH_K = 5'b00010;
+    localparam logic [4:0] TAP_MID    = 5'b00100;
+    localparam logic [4:0] TAP_LOW_K  = 5'b01000;
+    localparam logic [4:0] TAP_LOW    = 5'b10000;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       cmp = 1'b0;
+    logic [5:0] code;
+    logic       vcm_fast, en, smp, arm, cclk, done;
+    logic [4:0] sa, sb;
+
+    cal_ctrl dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // behavioural replica and comparator
+    real true_code = 32.0;
+    real offset    = 0.0;
+    real skew      = SKEW;
+
+    always @(posedge cclk) begin
+        if (sa == TAP_HIGH_K && sb == TAP_LOW_K)
+            cmp <= !(code < true_code + skew + offset);
+        else if (sa == TAP_LOW_K && sb == TAP_HIGH_K)
+            cmp <= (code < true_code + skew - offset);
+        else
+            cmp <= 1'bx;
+    end
+
+    // run-window flip-flop, as the analog side forms it
+    logic run = 1'b0;
+    always @(posedge clk) run <= arm;
+
+    // protocol and unknown-value monitor
+    int  violations = 0;
+    bit  monitor_on = 1'b0;
+    int  run_periods = 0;
+    int  run_windows = 0;
+
+    // Icarus 13 gives $isunknown of a concatenation wrongly, so reduce instead
+    function automatic bit has_unknown();
+        return (^{code, vcm_fast, en, smp, sa, sb, arm, cclk, done}) === 1'bx;
+    endfunction
+
+    task automatic flag(input string what);
+        violations++;
+        if (violations <= 10)
+            $display("  violation at %0t: %s", $time, what);
+    endtask
+
+    always @(clk) begin
+        #1;
+        if (monitor_on) begin
+            if (has_unknown())
+                flag($sformatf("output unknown: code %b sa %b sb %b flags %b", code, sa, sb,
+                               {vcm_fast, en, smp, arm, cclk, done}));
+            if (en && !($onehot(sa) && $onehot(sb))) flag("plate selects not one-hot");
+            if (done && ({smp, sa, sb, arm, cclk, en, vcm_fast} != '0))
+                flag("outputs not static after done");
+            if (run && smp) flag("run with the top switches closed");
+            if (run && !(sa == TAP_MID && sb == TAP_MID)) flag("run off the shared tap");
+            if (cclk && (smp || run)) flag("compare while sampling or running");
+        end
+    end
+
+    always @(posedge clk) begin
+        if (run) run_periods++;
+        if (run && !arm) begin
+            if (run_periods != 1) flag("run window not one period");
+            run_windows++;
+            run_periods = 0;
+        end
+    end
+
+    // case bookkeeping
+    int passed = 0;
+    int failed = 0;
+
+    task automatic reset_pulse();
+        @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        monitor_on = 1'b1;
+        @(negedge clk);
+        @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic wait_done(output int periods, output bit timed_out);
+        periods   = 0;
+        timed_out = 1'b0;
+        while (!done) begin
+            @(negedge clk);
+            periods++;
+            if (periods > DONE_LIMIT) begin
+                timed_out = 1'b1;
+                return;
+            end
+        end
+    endtask
+
+    // one calibration; returns the code error without counting the case
+    task automatic calibrate(input real x, input real o, output real error, output bit ok);
+        int       periods;
+        bit       timed_out;
+        int       violations_before;
+        logic [5:0] final_code;
+
+        true_code   = x;
+        offset      = o;
+        violations_before      = violations;
+        run_windows = 0;
+        reset_pulse();
+        wait_done(periods, timed_out);
+        final_code = code;
+        repeat (3) @(negedge clk);
+        if (code !== final_code) flag("code moved after done");
+        error = real'(code) - x;
+        ok = !timed_out && violations == violations_before && run_windows == 12;
+        if (timed_out) $display("  x %.2f o %.1f: no done within %0d periods", x, o, DONE_LIMIT);
+        if (!timed_out && run_windows != 12)
+            $display("  x %.2f o %.1f: %0d run windows", x, o, run_windows);
+    endtask
+
+    task automatic check_case(input string name, input real x, input real o);
+        real error;
+        bit  ok;
+        calibrate(x, o, error, ok);
+        if (ok && (error <= ERROR_LIMIT + 1e-9) && (error >= -ERROR_LIMIT - 1e-9)) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: x %.2f o %.1f code %0d error %.3f", name, x, o, code, error);
+        end
+    endtask
+
+    task automatic check_bool(input string name, input bit ok);
+        if (ok) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s", name);
+        end
+    endtask
+
+    real xs[4] = '{20.98, 40.9, 5.99, 57.97};
+    real os[3] = '{0.0, 3.0, -3.0};
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+    end
+
+    initial begin
+        real error, worst_low, worst_high, worst_half;
+        bit  ok;
+        int  sweep_failures;
+
+        // codes just below an integer
+        foreach (xs[i])
+            foreach (os[j])
+                check_case("near integer", xs[i], os[j]);
+
+        // sweep of code against comparator offset
+        worst_low  = 0.0;
+        worst_high = 0.0;
+        sweep_failures = 0;
+        for (int i = 0; i <= 785; i++) begin
+            for (int j = 0; j <= 60; j++) begin
+                real x, o;
+                x = (400.0 + 7.0 * i) / 100.0;
+                o = (-30.0 + j) / 10.0;
+                calibrate(x, o, error, ok);
+                if (error < worst_low)  worst_low  = error;
+                if (error > worst_high) worst_high = error;
+                if (!ok || error > ERROR_LIMIT + 1e-9 || error < -ERROR_LIMIT - 1e-9) begin
+                    failed++;
+                    sweep_failures++;
+                    if (sweep_failures <= 10)
+                        $display("FAIL sweep: x %.2f o %.1f code %0d error %.3f", x, o, code, error);
+                end else begin
+                    passed++;
+                end
+            end
+        end
+        $display("sweep: error from %.3f to %.3f codes, %0d failures", worst_low, worst_high,
+                 sweep_failures);
+
+        // a half-code skew must exceed the limit somewhere, else the sweep proves nothing
+        skew = 0.5;
+        worst_half = 0.0;
+        for (int i = 0; i <= 785; i += 5) begin
+            for (int j = 0; j <= 60; j += 3) begin
+                calibrate((400.0 + 7.0 * i) / 100.0, (-30.0 + j) / 10.0, error, ok);
+                if (error > worst_half)  worst_half = error;
+                if (-error > worst_half) worst_half = -error;
+            end
+        end
+        skew = SKEW;
+        $display("half-code skew: worst error %.3f codes", worst_half);
+        check_bool("half-code skew exceeds the limit", worst_half > ERROR_LIMIT);
+
+        // reset in mid-calibration
+        true_code = 12.6;
+        offset    = 1.3;
+        reset_pulse();
+        repeat (45) @(negedge clk);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check_bool("mid reset clears",
+                   code == 6'd32 && !done && en && vcm_fast && !smp && !arm && !cclk
+                   && sa == TAP_MID && sb == TAP_MID);
+        #(PERIOD);
+        rst_n = 1'b1;
+        begin
+            int  periods;
+            bit  timed_out;
+            wait_done(periods, timed_out);
+            error = real'(code) - true_code;
+            check_bool("mid reset restarts",
+                       !timed_out && error <= ERROR_LIMIT && error >= -ERROR_LIMIT);
+        end
+
+        // reset after done
+        rst_n = 1'b0;
+        #1;
+        check_bool("reset after done clears", code == 6'd32 && !done && en);
+        check_case("after done", 33.4, -0.7);
+
+        // done time and vcm_fast length on a clean run
+        begin
+            realtime released, fast_end, done_at, first_trial;
+            true_code = 30.2;
+            offset    = 0.0;
+            reset_pulse();
+            released = $realtime;
+            @(negedge vcm_fast) fast_end = $realtime;
+            @(posedge smp) first_trial = $realtime;
+            fork
+                @(posedge done) done_at = $realtime;
+                #(DONE_LIMIT * PERIOD) done_at = $realtime;
+            join_any
+            disable fork;
+            $display("after reset release: vcm_fast low at %.1f, first trial at %.1f, done at %.1f periods",
+                     (fast_end - released) / PERIOD, (first_trial - released) / PERIOD,
+                     (done_at - released) / PERIOD);
+            check_bool("done time", done && done_at - released <= DONE_LIMIT * PERIOD);
+            check_bool("vcm_fast length", fast_end - released >= 16 * PERIOD
+                                          && fast_end - released < 17 * PERIOD);
+            check_bool("settle length", first_trial - released >= 20 * PERIOD
+                                        && first_trial - released < 21 * PERIOD);
+        end
+
+        if (violations != 0) $display("%0d protocol violations", violations);
+        check_bool("protocol monitor", violations == 0);
+
+        // run with vvp -N, which turns $stop into an exit with status 1
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $stop(0);
+        $finish(0);
+    end
+
+endmodule
