@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parents[1] / "cases"
 
 
 def test_values_reads_meas_and_print_lines():
-    text = (CASES / "ngspice_values.log").read_text()
+    text = (CASES / "ngspice_values.txt").read_text()
     found = spiceout.values(text)
     assert found["t_cal_us"] == pytest.approx(23.41)
     assert found["idd_ma"] == pytest.approx(0.5123)
@@ -36,7 +36,7 @@ def test_garbled_number_is_not_read():
 
 
 def test_thd_reads_last_fourier_block():
-    text = (CASES / "ngspice_fourier.log").read_text()
+    text = (CASES / "ngspice_fourier.txt").read_text()
     assert spiceout.thd_percent(text) == pytest.approx(0.8123)
     assert 20 * math.log10(spiceout.thd_percent(text) / 100) == pytest.approx(-41.806, abs=1e-3)
 
@@ -47,7 +47,7 @@ def test_thd_missing_fails():
 
 
 def test_noise_groups_root_sum_square():
-    text = (CASES / "ngspice_noise.log").read_text()
+    text = (CASES / "ngspice_noise.txt").read_text()
     terms = spiceout.noise_terms(text)
     groups = spiceout.group_noise(terms, {"resistors": r"xr[12][ab]", "conveyor1": r"xdx1\."})
     assert groups["resistors"] == pytest.approx(math.hypot(3e-9, 4e-9))
