@@ -15,7 +15,7 @@ from lib import decks, run, spiceout  # noqa: E402
 RESET_CODE = 32
 NOISE_GROUPS = {
     "resistors": r"xcore\.xr[12][ab]\b",
-    "vcm": r"xdac\.xrvcm|xdac\.xvcm|^rref$|xdac\.xf",
+    "vcm": r"xdac\.xrf\d|xdac\.xnbyp|^rref_",
     "conveyor1": r"xcore\.xdx1\.",
     "conveyor2": r"xcore\.xdx2\.",
     "replica": r"xcore\.xrep\.",
@@ -37,7 +37,7 @@ def link_controller(folder):
 def calibrate(env, vdd, vddd):
     vvp = link_controller(env["SIGNOFF_DIR"])
     text = run.ngspice(decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd),
-                       env["SIGNOFF_DIR"], "cal_tran", minutes=8)
+                       env["SIGNOFF_DIR"], "cal_tran", minutes=15)
     found = spiceout.values(text)
     t_cal, idd, vg = spiceout.need(found, "t_cal_us", "idd_ma", "vg_tran_v")
     bits = spiceout.need(found, *(f"bit{index}" for index in range(6)))
@@ -80,7 +80,7 @@ def measure_noise(env, vdd, vddd, code):
 hlp nlp 0 vlp 1
 .control
 set num_threads=1
-noise v(nlp) iin_ac dec 50 1k 2meg
+noise v(nlp) iin_ac dec 50 1k 2meg 1
 setplot noise2
 print all
 .endc"""

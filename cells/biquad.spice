@@ -1,7 +1,7 @@
 * biquad: the whole ip below the controller
 * controls arrive on vddd levels; cmp leaves on vddd
 
-.subckt biquad iin ilp ibp ihp ilp2 vref ibias clk c0 c1 c2 c3 c4 c5 vcm_fast en smp
+.subckt biquad iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 + sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 arm cclk cmp vdd vddd vss
 
 xcore iin ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb hsmp hsa0 hsa1 hsa2 hsa3 hsa4 hsb0 hsb1 hsb2 hsb3 hsb4
@@ -33,7 +33,7 @@ xlsb3 sb3 hsb3 hsb3b vddd vdd vss levelshift
 xlsb4 sb4 hsb4 hsb4b vddd vdd vss levelshift
 xlarm arm harm harmb vddd vdd vss levelshift
 xlcclk cclk hcclk hcclkb vddd vdd vss levelshift
-xlclk clk hclk hclkb vddd vdd vss levelshift
+xlrclk rclk hclk hclkb vddd vdd vss levelshift
 
 * long nets
 xwvcm vcm vss cparasitic c=100f

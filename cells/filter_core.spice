@@ -5,7 +5,7 @@
 
 * first integrator: the input node (n1) sums the source, zn1 and zn2
 xdx1 iin xp1 xn1 n2 iin ibp vcm ib1 vdd vss dxcc
-xc1 iin ihp cap_cmim w=108.6u l=108.6u     ; 17.7 pf: n1 also carries the source's 2 pf and a second z output
+xc1 iin ihp cap_cmim w=117.4u l=117.4u     ; 20.7 pf: sets q = 1 against the z outputs' capacitive current, with the source's 2 pf on n1
 
 * second integrator
 xdx2 n2 xp2 xn2 ilp iin ilp2 vcm ib2 vdd vss dxcc

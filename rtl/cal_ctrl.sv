@@ -12,6 +12,7 @@ module cal_ctrl (
     output logic [4:0] sb,
     output logic       arm,
     output logic       cclk,
+    output logic       rclk,
     output logic       done
 );
 
@@ -73,8 +74,10 @@ module cal_ctrl (
             case (state)
                 SETTLE: begin
                     periods <= periods + 5'd1;
-                    if (periods + 5'd1 == 5'(FAST_PERIODS))
+                    if (periods + 5'd1 == 5'(FAST_PERIODS)) begin
                         vcm_fast <= 1'b0;
+                        smp      <= 1'b1;
+                    end
                     if (periods + 5'd1 == 5'(SETTLE_PERIODS)) begin
                         state <= CALIBRATE;
                         phase <= '0;
@@ -100,6 +103,7 @@ module cal_ctrl (
                         end else begin
                             state <= FINISHED;
                             code  <= code_mean;
+                            smp   <= 1'b1;
                         end
                     end else begin
                         phase <= phase + 3'd1;
@@ -118,10 +122,13 @@ module cal_ctrl (
     // edge of the shifted clock, so arm changes half a period away from it on
     // both sides. The kick then lands half a period after the top switches
     // open, and cmp is taken half a period into the evaluation.
+    // After done the top switches stay closed and both plates rest on the
+    // shared tap, so no replica node is left floating.
     // The plates return to the sample taps on the falling edge after smp
     // closes (t = 0.5, not 0): a plate select cannot change on both edges and
     // stay a plain register, and 1.5 periods of sampling is ample.
     logic [4:0] sample_a, sample_b, threshold_a, threshold_b;
+    logic       run_gate;
 
     assign sample_a    = second_pass ? TAP_LOW     : TAP_HIGH;
     assign sample_b    = second_pass ? TAP_HIGH    : TAP_LOW;
@@ -136,6 +143,7 @@ module cal_ctrl (
             en       <= 1'b1;
             done     <= 1'b0;
             cmp_held <= 1'b0;
+            run_gate <= 1'b0;
         end else begin
             case (state)
                 CALIBRATE: begin
@@ -144,25 +152,37 @@ module cal_ctrl (
                         3'd2, 3'd3: begin sa <= TAP_MID;     sb <= TAP_MID;     end
                         default:    begin sa <= threshold_a; sb <= threshold_b; end
                     endcase
-                    arm <= (phase == 3'd2);
+                    arm      <= (phase == 3'd2);
+                    run_gate <= (phase == 3'd2) || (phase == 3'd3);
                     if (phase == 3'd5) cmp_held <= cmp;
                 end
 
                 FINISHED: begin
-                    sa   <= '0;
-                    sb   <= '0;
+                    sa   <= TAP_MID;
+                    sb   <= TAP_MID;
                     arm  <= 1'b0;
                     en   <= 1'b0;
                     done <= 1'b1;
+                    run_gate <= 1'b0;
                 end
 
+                // The last settle periods sample ahead of the first decision, so that it
+                // does not start from the capacitors' power-up charge, and clock arm = 0
+                // into the run-window flip-flop, which has no reset of its own.
                 default: begin
-                    sa  <= TAP_MID;
-                    sb  <= TAP_MID;
+                    sa  <= (periods >= 5'(FAST_PERIODS)) ? sample_a : TAP_MID;
+                    sb  <= (periods >= 5'(FAST_PERIODS)) ? sample_b : TAP_MID;
                     arm <= 1'b0;
+                    run_gate <= (periods >= 5'(FAST_PERIODS));
                 end
             endcase
         end
     end
+
+    // Clock gate for the run window: only the rising edges at t = 3 and t = 4
+    // reach the analog side, so its level shifter and flip-flop rest between
+    // decisions and after done. run_gate changes while clk is low, so the gated
+    // clock cannot glitch, and both edges pass the same gate.
+    assign rclk = clk & run_gate;
 
 endmodule

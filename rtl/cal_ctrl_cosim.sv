@@ -4,7 +4,7 @@
 // The bridge lists in the deck name the most significant bit first.
 module cal_ctrl_cosim (
     input  logic [2:0]  din,
-    output logic [21:0] dout
+    output logic [22:0] dout
 );
 
     cal_ctrl ctrl (
@@ -19,7 +19,8 @@ module cal_ctrl_cosim (
         .sb       (dout[18:14]),
         .arm      (dout[19]),
         .cclk     (dout[20]),
-        .done     (dout[21])
+        .done     (dout[21]),
+        .rclk     (dout[22])
     );
 
 endmodule

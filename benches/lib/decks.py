@@ -14,7 +14,7 @@ RAMP = 2e-6          # vdd and vddd rise from 0 V
 RESET_RELEASE = 3e-6
 AFTER_DONE = 1.5e-6  # idle window after done for the supply current
 
-CONTROLS = ["done", "cclk", "arm", "sb4", "sb3", "sb2", "sb1", "sb0", "sa4", "sa3", "sa2", "sa1", "sa0",
+CONTROLS = ["rclk", "done", "cclk", "arm", "sb4", "sb3", "sb2", "sb1", "sb0", "sa4", "sa3", "sa2", "sa1", "sa0",
             "smp", "en", "vcm_fast", "c5", "c4", "c3", "c2", "c1", "c0"]
 
 
@@ -27,7 +27,7 @@ def common(header, netlist):
 """
 
 
-def circuit(source, supply, clock, controls):
+def circuit(source, supply, clock, controls, bias=f"pwl(0 0 {RAMP} 10u)"):
     """The biquad with the bench around it.
 
     source: the sensor's current source line (node iin_src), supply: vdd and vddd sources,
@@ -40,7 +40,7 @@ vss vss 0 0
 * reference 1.20 v through 2 kohm, bias 10 ua through 10 mohm
 vref vref0 0 1.2
 rref vref0 vref 2k
-ibias vdd ibias pwl(0 0 {RAMP} 10u)
+ibias vdd ibias {bias}
 rbias vdd ibias 10meg
 
 * sensor: 1 mohm parallel 2 pf, returned to a 1.2 v bias
@@ -59,7 +59,7 @@ vhp ihp 0 0
 {clock}
 {controls}
 
-xbq iin ilp ibp ihp ilp2 vref ibias clk c0 c1 c2 c3 c4 c5 vcm_fast en smp
+xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 + sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 arm cclk cmp vdd vddd vss biquad
 """
 
@@ -72,7 +72,6 @@ def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=
     clock = f"""\
 * 4 mhz clock and reset, 2 ns edges
 vclk clk0 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
-rclk clk0 clk 1k
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vddd})"""
     outputs = " ".join(f"{name}_d" for name in CONTROLS)
     pins = " ".join(CONTROLS)
@@ -86,30 +85,32 @@ actrl [cmp_d rst_n_d clk_d] [{outputs}] ctrl
 aout [{outputs}] [{pins}] logic_out"""
     measures = f"""\
 .save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup) v(xbq.vg) v(xbq.vcm) v(cmp)
-.tran 1n {stop:.4g} 0 5n
 .meas tran t_done when v(done)={half} rise=1
 .meas tran t_cal_us param='(t_done-{RESET_RELEASE})*1e6'
 .meas tran idd_avg avg i(vsup) from={stop - 1e-6:.4g} to={stop:.4g}
 .meas tran idd_ma param='abs(idd_avg)*1e3'
-""" + "\n".join(f".meas tran bit{index} find v(c{index}) at={stop:.4g}" for index in range(6)) + f"""
-.meas tran vg_tran_v find v(xbq.vg) at={stop:.4g}
-.meas tran vcm_tran_v find v(xbq.vcm) at={stop:.4g}
+""" + "\n".join(f".meas tran bit{index} find v(c{index}) at={stop - 20e-9:.5g}" for index in range(6)) + f"""
+.meas tran vg_tran_v find v(xbq.vg) at={stop - 20e-9:.5g}
+.meas tran vcm_tran_v find v(xbq.vcm) at={stop - 20e-9:.5g}
 """
+    # XSPICE lowers trtol to 1 for the whole circuit; xtrtol restores the analog default, which halves
+    # the time points spent on each level-shifter edge
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures
-            + ".control\nset num_threads=1\nrun\nrusage totalcputime\n.endc\n.end\n")
+            + f".control\nset num_threads=1\nset xtrtol=7\ntran 1n {stop:.4g} 0 5n\nrusage totalcputime\n.endc\n.end\n")
 
 
 def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses=""):
-    """The circuit after done: the code as static logic levels, every other control at rest."""
+    """The circuit after done: the code as static logic levels, every other control where done leaves it."""
     supply = f"vsup vdd 0 {vdd}\nvlog vddd 0 {vddd}"
-    clock = "vclk clk 0 0\n"
+    clock = ""
     levels = {name: 0.0 for name in CONTROLS}
+    levels.update({"smp": vddd, "sa2": vddd, "sb2": vddd})
     levels.update({f"c{bit}": vddd * (code >> bit & 1) for bit in range(6)})
-    controls = "* controls at rest, code as logic levels\n" + "\n".join(
+    controls = "* controls as done leaves them, code as logic levels\n" + "\n".join(
         f"vc_{name} {name} 0 {levels[name]}" for name in CONTROLS if name != "done")
     return (f"static run at code {code}\n{common(header, netlist)}"
-            + circuit(source, supply, clock, controls) + analyses + "\n.end\n")
+            + circuit(source, supply, clock, controls, bias="dc 10u") + analyses + "\n.end\n")
 
 
 def ac_analyses(vddd, uncal_code):

@@ -30,13 +30,13 @@ def ngspice(deck_text, folder, name, minutes=10):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    with open(log, "w") as output:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from error
+    text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
     bad = [line for line in text.splitlines() if FATAL.search(line)]

@@ -38,12 +38,27 @@ def thd_percent(text):
 
 
 def noise_terms(text):
-    """Integrated output noise per source from 'print all' in the noise2 plot: {source: volts rms}."""
-    terms = {}
+    """Integrated output noise per noise source from 'print all' in the noise2 plot: {source: rms}.
+
+    ngspice prints a device's sources as onoise_total_DEVICE_PART (flicker, channel, gate,
+    thermal) next to a line onoise_total_DEVICE that, for the kit's compact models, is not their
+    sum. Only the leaves are kept, and a name printed twice adds in power.
+    """
+    found = []
     for name, number in re.findall(rf"(?m)^\s*onoise_([\w.#]+)\s*=\s*({NUMBER})\s*$", text):
-        terms[name.lower()] = float(number)
-    if "total" not in terms:
+        found.append((name.lower(), float(number)))
+    total = [value for name, value in found if name == "total"]
+    if not total:
         raise SpiceOutputError("the log holds no integrated output noise (onoise_total)")
+    names = {name.removeprefix("total_") for name, _ in found if name.startswith("total_")}
+    leaves = {name for name in names if not any(other.startswith(name + "_") for other in names)}
+    power = {}
+    for name, value in found:
+        name = name.removeprefix("total_")
+        if name in leaves:
+            power[name] = power.get(name, 0.0) + value ** 2
+    terms = {name: value ** 0.5 for name, value in power.items()}
+    terms["total"] = total[-1]
     return terms
 
 

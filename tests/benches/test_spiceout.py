@@ -50,8 +50,10 @@ def test_noise_groups_root_sum_square():
     text = (CASES / "ngspice_noise.txt").read_text()
     terms = spiceout.noise_terms(text)
     groups = spiceout.group_noise(terms, {"resistors": r"xr[12][ab]", "conveyor1": r"xdx1\."})
-    assert groups["resistors"] == pytest.approx(math.hypot(3e-9, 4e-9))
-    assert groups["conveyor1"] == pytest.approx(2e-9)
+    # xr1a counts by its parts (1 and 2.8 nV), never by its own line (3 nV); xr2b has no parts
+    assert groups["resistors"] == pytest.approx(math.sqrt(1e-18 + 2.8e-9 ** 2 + 4e-9 ** 2))
+    # the flicker line printed twice adds in power
+    assert groups["conveyor1"] == pytest.approx(math.hypot(2e-9, 1.5e-9))
     assert groups["other"] == pytest.approx(1e-9)
     assert groups["total"] == pytest.approx(6e-9)
 

@@ -14,14 +14,14 @@ vcmp cmp 0 0
 
 ain [cmp rst_n clk] [cmp_d rst_n_d clk_d] logic_in
 
-* vectors are listed most significant bit first: din[2:0], dout[21:0]
+* vectors are listed most significant bit first: din[2:0], dout[22:0]
 actrl [cmp_d rst_n_d clk_d]
-+ [done_d cclk_d arm_d sb4_d sb3_d sb2_d sb1_d sb0_d sa4_d sa3_d sa2_d sa1_d sa0_d
++ [rclk_d done_d cclk_d arm_d sb4_d sb3_d sb2_d sb1_d sb0_d sa4_d sa3_d sa2_d sa1_d sa0_d
 +  smp_d en_d vcm_fast_d code5_d code4_d code3_d code2_d code1_d code0_d] ctrl
 
-aout [done_d cclk_d arm_d sb4_d sb3_d sb2_d sb1_d sb0_d sa4_d sa3_d sa2_d sa1_d sa0_d
+aout [rclk_d done_d cclk_d arm_d sb4_d sb3_d sb2_d sb1_d sb0_d sa4_d sa3_d sa2_d sa1_d sa0_d
 +     smp_d en_d vcm_fast_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+    [done cclk arm sb4 sb3 sb2 sb1 sb0 sa4 sa3 sa2 sa1 sa0
++    [rclk done cclk arm sb4 sb3 sb2 sb1 sb0 sa4 sa3 sa2 sa1 sa0
 +     smp en vcm_fast code5 code4 code3 code2 code1 code0] logic_out
 
 * code and the sa select as numbers; a reversed bit order shows as code 1 in reset

@@ -17,7 +17,7 @@ module tb_cal_ctrl;
     logic       rst_n = 1'b0;
     logic       cmp = 1'b0;
     logic [5:0] code;
-    logic       vcm_fast, en, smp, arm, cclk, done;
+    logic       vcm_fast, en, smp, arm, cclk, rclk, done;
     logic [4:0] sa, sb;
 
     cal_ctrl dut (.*);
@@ -40,7 +40,7 @@ module tb_cal_ctrl;
 
     // run-window flip-flop, as the analog side forms it
     logic run = 1'b0;
-    always @(posedge clk) run <= arm;
+    always @(posedge rclk) run <= arm;
 
     // protocol and unknown-value monitor
     int  violations = 0;
@@ -50,7 +50,7 @@ module tb_cal_ctrl;
 
     // Icarus 13 gives $isunknown of a concatenation wrongly, so reduce instead
     function automatic bit has_unknown();
-        return (^{code, vcm_fast, en, smp, sa, sb, arm, cclk, done}) === 1'bx;
+        return (^{code, vcm_fast, en, smp, sa, sb, arm, cclk, rclk, done}) === 1'bx;
     endfunction
 
     task automatic flag(input string what);
@@ -66,8 +66,8 @@ module tb_cal_ctrl;
                 flag($sformatf("output unknown: code %b sa %b sb %b flags %b", code, sa, sb,
                                {vcm_fast, en, smp, arm, cclk, done}));
             if (en && !($onehot(sa) && $onehot(sb))) flag("plate selects not one-hot");
-            if (done && ({smp, sa, sb, arm, cclk, en, vcm_fast} != '0))
-                flag("outputs not static after done");
+            if (done && ({arm, cclk, rclk, en, vcm_fast} != '0 || !smp || sa != TAP_MID || sb != TAP_MID))
+                flag("outputs not parked after done");
             if (run && smp) flag("run with the top switches closed");
             if (run && !(sa == TAP_MID && sb == TAP_MID)) flag("run off the shared tap");
             if (cclk && (smp || run)) flag("compare while sampling or running");
