@@ -1,14 +1,15 @@
-dxcc step: y steps 100 mV through its source, x loaded with the filter resistor and z loads
+dxcc step: y steps 10 mV through its source, x loaded with the filter resistor and z loads
 
-.param vcm=1.2 rsrc=1k
+.param vcm=1.2 rsrc=50
 
 * supplies and bias
 vsup vdd 0 {vdd}
 vcmv vcm 0 {vcm}
 iib ib 0 10u
 
-* y node: 20 pf integrating capacitor, driven through the source resistance
-vstep src 0 pulse({vcm-50m} {vcm+50m} 100n 2n 2n 1 2)
+* y node: 20 pf integrating capacitor, stepped through 50 ohm (a 1 ns edge) so that the x loop,
+* not the source, sets the response
+vstep src 0 pulse({vcm-5m} {vcm+5m} 100n 1n 1n 1 2)
 rsrc src y {rsrc}
 xcy y 0 cap_cmim w=115.47u l=115.47u
 
@@ -35,8 +36,10 @@ meas tran xp_max max v(xp) from=100n to=500n
 meas tran xn_start find v(xn) at=99n
 meas tran xn_end find v(xn) at=500n
 meas tran xn_min min v(xn) from=100n to=500n
-let overshoot_pct = abs(100*(xp_max - xp_end)/(xp_end - xp_start))
+let overshoot_xp_pct = abs(100*(xp_max - xp_end)/(xp_end - xp_start))
 let overshoot_xn_pct = abs(100*(xn_end - xn_min)/(xn_start - xn_end))
-print overshoot_pct overshoot_xn_pct
+* the row takes the worse of the two followers
+let overshoot_pct = max(overshoot_xp_pct, overshoot_xn_pct)
+print overshoot_xp_pct overshoot_xn_pct overshoot_pct
 .endc
 .end

@@ -41,3 +41,109 @@ Decay constant 1.9 % longer than R_rep C_rep / 2
    capacitance is distributed along the channel and counts only in part, so the two definitions
    differ by 1.9 % at tt. The filter's own resistors carry the same distributed capacitance, and
    the divider ratio k is centred on the whole-circuit result at tt.
+
+Whole circuit
+-------------
+
+Static runs found a wrong operating point
+   The first static deck fed ibias from the same ramp as the transient, which is 0 A at the
+   operating point, so the DAC came up at vg = 2.04 V and f0 read 6 kHz. The static deck now
+   feeds 10 uA DC.
+
+Operating point failed with the replica's nodes floating
+   After done the top switches were open and both plates had no tap, so Ca, Cb and the replica
+   halves formed an island with no DC path, and gmin and source stepping failed. After done the
+   controller now leaves the top switches closed and both plates on the shared tap, which the
+   disabled divider holds near 0 V.
+
+Run-window flip-flop powered up set
+   With the run clock gated, the flip-flop kept its power-up state until the first decision, so
+   the replica resistor was on through the first sample. The last settle periods now pass the
+   run clock with arm low.
+
+First decision started from the power-up charge
+   One and a half periods of sampling did not recharge Ca and Cb from their power-up state,
+   which left 4.5 mV on the first decision. The plates now sit on their sample taps, with the
+   top switches closed, for the last four settle periods.
+
+Decision and calibration sequence in a double run
+   A .control block with run after a .tran line ran the calibration twice, the second time with
+   the controller already past done. The transient is now started only from the .control block.
+
+Q read 0.93
+   The Z copies also carry the capacitive current that leaves each X node through its
+   compensation and wiring capacitance, which acts as extra capacitance on n2 and between the
+   nodes. C1 was raised from 17.7 pF to 20.7 pF, which brings Q to 1.00 at tt, so C1 is now drawn
+   larger than C2 although n1 carries the 2 pF source.
+
+DXCCII
+------
+
+Xn slope error at the range ends
+   With both differential-difference pairs in deep weak inversion the Xn slope was 1.3 % off at
+   +-150 mV and 5 % at ss_cold, because both pairs are nearly fully steered there. The pairs now
+   run near moderate inversion (90/1.2 um, 48 uA tails); the slope stays within 0.4 %.
+
+Tail cascodes raised the slope error
+   Cascoding the differential-difference tails made the slope error worse (0.981 at 1.05 V). The
+   tails are plain, and linearity comes from the pair sizing.
+
+Compensation into the cascode node oscillated
+   With the capacitor into the folding node and a 4 uA branch, a 100 mV step became a rail-to-
+   rail oscillation, because the capacitor current cut off the folding cascode. Miller
+   compensation from X to the output gates with 10 kohm in series replaced it.
+
+Slow output gate nodes
+   Output devices at L = 1 um with three copies on each gate node put a second pole at 20 to
+   40 MHz. The outputs are now 0.5 um long with a 4 uA branch.
+
+Rx against the quadrature current
+   Each X sees 15.9 kohm to the other X, so Rx <= 100 ohm at 1 MHz needs about 44 dB of loop gain
+   there, which needs a large Miller capacitor, and that capacitor adds the quadrature current
+   in the Z copies. Rx is 116 ohm at tt and 172 ohm at ss_hot; this is open.
+
+DAC
+---
+
+Phase margin 35 to 42 degrees
+   The output pole (eight gates, about 1.5 pF) sat close to the unity-gain frequency. Load and
+   output PMOS went to 1 um, Rz to 15.5 kohm and Cc to 1.0 pF.
+
+One-code settling of 860 ns
+   Switch charge landed on a string 190 kohm above the diode. Minimum switches (0.3/0.45 um) and
+   4 uA through a string of half the resistance brought it to 220 to 290 ns, and two buffered
+   select phases, a wider input pair and a retuned Rz Cc brought ss_hot to 232 ns.
+
+String current 7 % low at the slow corners
+   The string's PMOS source lost saturation with 0.1 V across it. A wide 200/3 um diode and an
+   80/3 um source keep it saturated at 0.13 V, and a lower offset lowers the top of the string.
+
+Drain capacitance of the string source
+   One-finger junction areas on an eight-finger device overstated its drain capacitance, which
+   sets the string's slowest mode. Junction areas now follow the kit's multi-finger formulas.
+
+Tap placement
+   The taps sit on a diode-connected copy of a resistor half whose source is the vref pin, so the
+   string only spans the overdrive that the corners need, about 0.2 V. The rppd spread moves the
+   string with the corners the right way (wcs at the slow corners). A 4.7 mV step leaves about
+   10 codes of margin at ff_cold and ss_hot and keeps every corner at or below 1.63 % of f0 per
+   code.
+
+Controller and 3.3 V logic
+--------------------------
+
+Plate selects on both clock edges
+   The sample taps were due at a rising edge and the kicks at falling edges. All plate selects
+   are falling-edge registers, and the sample taps return at t = 0.5 periods.
+
+Settle time half a period short
+   Periods were counted through the reset synchroniser; they are now counted from the first
+   rising edge after release.
+
+Level-shifter latch margin at low vddd
+   With 1 um cross-coupled PMOS the pull-down barely won at 0.85 V (79 ns). At L = 2 um it
+   switches in 3.4 ns at 1.08 V.
+
+Run-window slave keeper
+   The slave keeper fed back inverted data through a single inverter; a second inverter was
+   added before any simulation.

@@ -8,7 +8,7 @@ FLAGS    := -g2012 -Wall
 COSIM    := $(BUILD)/cal_ctrl.vvp
 BENCH    := $(BUILD)/tb_cal_ctrl.vvp
 
-.PHONY: all test unit smoke clean
+.PHONY: all test unit smoke reset clean
 
 all: $(COSIM)
 
@@ -17,6 +17,14 @@ $(COSIM): cal_ctrl.sv cal_ctrl_cosim.sv | $(BUILD)
 
 $(BENCH): cal_ctrl.sv $(ROOT)/tests/ctrl/tb_cal_ctrl.sv | $(BUILD)
 	$(IVERILOG) $(FLAGS) -s tb_cal_ctrl -o $@ $^
+
+RESET  := $(BUILD)/ctrl_reset.vvp
+
+$(RESET): cal_ctrl.sv $(ROOT)/benches/ctrl_reset.sv | $(BUILD)
+	$(IVERILOG) $(FLAGS) -s ctrl_reset -o $@ $^
+
+reset: $(RESET)
+	$(VVP) -n $(RESET)
 
 $(BUILD):
 	mkdir -p $@

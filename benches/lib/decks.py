@@ -75,9 +75,11 @@ vclk clk0 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vddd})"""
     outputs = " ".join(f"{name}_d" for name in CONTROLS)
     pins = " ".join(CONTROLS)
+    # One threshold for both levels: an unknown between two thresholds reaches Icarus as a second
+    # posedge (0 to x, then x to 1) whenever the analog step separates them, and skips a phase.
     controls = f"""\
 * controller
-.model logic_in adc_bridge in_low={half - 0.1:.3f} in_high={half + 0.1:.3f} rise_delay=100p fall_delay=100p
+.model logic_in adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={half:.3f} input_load=1p t_rise=2n t_fall=2n
 .model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
 ain [cmp rst_n clk0] [cmp_d rst_n_d clk_d] logic_in

@@ -7,7 +7,8 @@ vcmp cmp 0 0
 
 .option noinit
 
-.model logic_in adc_bridge in_low=0.5 in_high=0.7 rise_delay=100p fall_delay=100p
+* one threshold, so no input passes through x (a second posedge in Icarus)
+.model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1p
 + t_rise=2n t_fall=2n
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/cal_ctrl.vvp"]

@@ -245,7 +245,8 @@ module tb_cal_ctrl;
             reset_pulse();
             released = $realtime;
             @(negedge vcm_fast) fast_end = $realtime;
-            @(posedge smp) first_trial = $realtime;
+            // smp now rises during the settle periods, so the first decision is found by its arm pulse
+            @(posedge arm) first_trial = $realtime - 2.5 * PERIOD;
             fork
                 @(posedge done) done_at = $realtime;
                 #(DONE_LIMIT * PERIOD) done_at = $realtime;
