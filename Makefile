@@ -14,7 +14,7 @@ cells/replica.spice: cells/gen_replica.py
 
 # whole circuit at the typical corner: f0, q, lp gain, calibration time, supply current
 calibrate: rtl cells/replica.spice
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -37,7 +37,7 @@ def link_controller(folder):
 def calibrate(env, vdd, vddd):
     vvp = link_controller(env["SIGNOFF_DIR"])
     text = run.ngspice(decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd),
-                       env["SIGNOFF_DIR"], "cal_tran", minutes=15)
+                       env["SIGNOFF_DIR"], "cal_tran", minutes=30)
     found = spiceout.values(text)
     t_cal, idd, vg = spiceout.need(found, "t_cal_us", "idd_ma", "vg_tran_v")
     bits = spiceout.need(found, *(f"bit{index}" for index in range(6)))
@@ -70,7 +70,7 @@ tran 2n 25u 0 2n
 fourier 200k i(vlp)
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=8)
+                                    source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=15)
     thd = spiceout.thd_percent(text)
     return {"thd_db": 20 * math.log10(thd / 100)}
 

@@ -66,10 +66,10 @@ xnref nref nref vss vss sg13_hv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u p
 
 * tap reference
 xdio base base vref vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u  ; copy of a filter resistor half, its source at vcm
-xro0 base ro1 vss rppd w=1u l=31u  ; places code 0 about 10 codes below the ff_cold need
-xro1 ro1 ro2 vss rppd w=1u l=31u
-xro2 ro2 ro3 vss rppd w=1u l=31u
-xro3 ro3 lo0 vss rppd w=1u l=31u
+xro0 base ro1 vss rppd w=1u l=39u  ; places code 0 about 10 codes below the ff_cold need of the whole circuit
+xro1 ro1 ro2 vss rppd w=1u l=39u
+xro2 ro2 ro3 vss rppd w=1u l=39u
+xro3 ro3 lo0 vss rppd w=1u l=39u
 
 * 64 taps, 4.7 mv apart at 4 ua
 xs0 lo0 t0 t1 t2 t3 t4 t5 t6 t7 vss dac_seg8

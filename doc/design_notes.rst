@@ -45,6 +45,12 @@ Decay constant 1.9 % longer than R_rep C_rep / 2
 Whole circuit
 -------------
 
+Controller skipped a phase now and then
+   The clock reached Icarus through an adc_bridge with two thresholds, 0.5 and 0.7 V. Between
+   them the bridge outputs an unknown, and Icarus takes both 0 to x and x to 1 as a posedge, so
+   whenever the analog time step separated the two events a decision lost a period (seen at tt,
+   in the first decision of the second pass). Every adc_bridge now has one threshold.
+
 Static runs found a wrong operating point
    The first static deck fed ibias from the same ramp as the transient, which is 0 A at the
    operating point, so the DAC came up at vg = 2.04 V and f0 read 6 kHz. The static deck now
@@ -97,6 +103,12 @@ Slow output gate nodes
    Output devices at L = 1 um with three copies on each gate node put a second pole at 20 to
    40 MHz. The outputs are now 0.5 um long with a 4 uA branch.
 
+Step bench hid the loop
+   The first dxcc_step bench drove Y through 1 kohm into its 20 pF, a 20 ns edge that the X loop
+   follows without overshoot at any corner. The bench now steps Y by 10 mV through 50 ohm (a 1 ns
+   edge) and takes the worse of Xp and Xn: 13 % at tt and 21 % at ff_cold, on Xn. More Miller
+   capacitance would cure it but raises Rx and the quadrature current; this is open.
+
 Rx against the quadrature current
    Each X sees 15.9 kohm to the other X, so Rx <= 100 ohm at 1 MHz needs about 44 dB of loop gain
    there, which needs a large Miller capacitor, and that capacitor adds the quadrature current
@@ -113,6 +125,12 @@ One-code settling of 860 ns
    Switch charge landed on a string 190 kohm above the diode. Minimum switches (0.3/0.45 um) and
    4 uA through a string of half the resistance brought it to 220 to 290 ns, and two buffered
    select phases, a wider input pair and a retuned Rz Cc brought ss_hot to 232 ns.
+
+Phase margin read from the closed loop
+   The buffer's loop closes inside the cell, so vg_loop derives the loop gain from the closed-
+   loop response, T = H / (1 - H). A scratch copy of the cell with its feedback broken at the
+   input gate (1 MH, 1 F) gave 4 to 5 degrees less: 68.7 degrees at ff_cold, 72.8 at tt, 76.5 at
+   ss_hot and 82.3 at ss_cold, all above 60.
 
 String current 7 % low at the slow corners
    The string's PMOS source lost saturation with 0.1 V across it. A wide 200/3 um diode and an
