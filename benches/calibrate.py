@@ -37,7 +37,7 @@ def link_controller(folder):
 def calibrate(env, vdd, vddd):
     vvp = link_controller(env["SIGNOFF_DIR"])
     text = run.ngspice(decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd),
-                       env["SIGNOFF_DIR"], "cal_tran", minutes=30)
+                       env["SIGNOFF_DIR"], "cal_tran", minutes=60)
     found = spiceout.values(text)
     t_cal, idd, vg = spiceout.need(found, "t_cal_us", "idd_ma", "vg_tran_v")
     bits = spiceout.need(found, *(f"bit{index}" for index in range(6)))
@@ -55,7 +55,7 @@ def calibrate(env, vdd, vddd):
 def measure_ac(env, vdd, vddd, code):
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
                                     analyses=decks.ac_analyses(vddd, RESET_CODE)),
-                       env["SIGNOFF_DIR"], "static_ac", minutes=4)
+                       env["SIGNOFF_DIR"], "static_ac", minutes=8)
     found = spiceout.values(text)
     names = ("f0_mhz", "q", "lp_gain_db", "f0_uncal_mhz", "vg_op_v")
     return dict(zip(names, spiceout.need(found, *names)))
@@ -70,7 +70,7 @@ tran 2n 25u 0 2n
 fourier 200k i(vlp)
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=15)
+                                    source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=20)
     thd = spiceout.thd_percent(text)
     return {"thd_db": 20 * math.log10(thd / 100)}
 
@@ -85,7 +85,7 @@ setplot noise2
 print all
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    analyses=analyses), env["SIGNOFF_DIR"], "static_noise", minutes=4)
+                                    analyses=analyses), env["SIGNOFF_DIR"], "static_noise", minutes=8)
     groups = spiceout.group_noise(spiceout.noise_terms(text), NOISE_GROUPS)
     figures = {"dr_db": 20 * math.log10(10e-6 / math.sqrt(2) / groups["total"]),
                "noise_total_na": groups["total"] * 1e9}

@@ -82,6 +82,12 @@ Q read 0.93
    nodes. C1 was raised from 17.7 pF to 20.7 pF, which brings Q to 1.00 at tt, so C1 is now drawn
    larger than C2 although n1 carries the 2 pF source.
 
+LP gain moves with mismatch
+   The LP DC gain is the ratio of Zp2, a copy of the Xp stage, to Zn2, a copy of the Xn stage
+   that carries the same current into n1. Their class-AB splits move apart with mismatch, and
+   one tt sample read -0.77 dB against -0.005 dB without mismatch. The locked row is judged
+   without mismatch; the conveyor redesign should degenerate the copies.
+
 DXCCII
 ------
 

@@ -20,7 +20,37 @@ the 4 MHz clock.
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/biquad.toml` of this design on a clean clone, each at the
+named corner without mismatch unless a sample is named. All are simulated on the schematic.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| BP f0 after calibration (MHz), bench calibrate | 1.017 | 1.022 | 1.018 | 1.015 | 0.95 to 1.05 |
+| BP f0, four mismatch samples (MHz) | 1.032, 0.976, none, 1.017 | not recorded | 1.025, 0.989, 1.012, 1.012 | not recorded | 0.95 to 1.05 |
+| BP Q | 1.003 | 0.996 | 1.013 | 0.994 | 0.9 to 1.1 |
+| LP DC gain (dB) | -0.005 | -0.006 | -0.004 | -0.007 | -0.5 to 0.5 |
+| final code, margin to the ends | 29 | 20 | 56, 7 | 9 | margin >= 4 |
+| BP f0 at the reset code 32 (MHz) | 1.054 | 1.202 | 0.808 | 1.398 | reported |
+| calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 |
+| VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt |
+| CPU time of one calibration transient (s) | 536 | 1657 | 515 | 866 | <= 180 (design review) |
+| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | THD_TT | THD_SC | THD_SH | THD_FC | <= -40, extracted core |
+| dynamic range (dB), bench noise | DR_TT | DR_SC | DR_SH | DR_FC | >= 58, extracted core |
+| vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.8 | 73.8 | >= 60 |
+| X overshoot, 10 mV Y step (%), bench dxcc_step | 13.3 | 5.4 | 7.1 | 21.0 | <= 10 |
+| DXCCII Rx at 1 MHz (ohm), bench dxcc_char | 116 | 99.7 | 172 | 74 | <= 100 (plan) |
+| DXCCII input noise at 1 MHz (nV/rtHz) | 11.0 | 8.9 | 13.1 | 8.7 | <= 10 (plan) |
+| run window minus T (ns), bench runwin | 0.058 | 0.090 | 0.109 | 0.029 | <= 0.75 (plan) |
+| DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) |
+
+The mismatch sample marked none gave no figure: its static run after calibration found no
+operating point (gmin stepping, source stepping and the transient fallback all failed). The THD
+and dynamic-range rows count only on the extracted core, which is not drawn yet, so both stay
+open whatever the schematic gives.
+
+Every figure in the table is simulated on the schematic (SPICE netlists with junction areas and
+estimated wire loads; no layout exists yet). None comes from the model, which is not built yet.
+Rows still open stand in `signoff/pending` with their reasons.
 
 ## Use
 
