@@ -56,6 +56,14 @@ Static runs found a wrong operating point
    operating point, so the DAC came up at vg = 2.04 V and f0 read 6 kHz. The static deck now
    feeds 10 uA DC.
 
+Static run finds no operating point in some mismatch samples
+   After calibration the AC, noise and THD runs start from a fresh operating point. In three of
+   the sixteen mismatch samples (tt sample 3, ss_cold samples 1 and 4) gmin stepping, source
+   stepping and the transient fallback all failed; tt sample 3 first reports a singular matrix
+   at the compensation node of the second conveyor. 1 Tohm and 1 Gohm shunts on every node did
+   not help. This is open; node sets taken from the end of the calibration transient are the
+   next thing to try.
+
 Operating point failed with the replica's nodes floating
    After done the top switches were open and both plates had no tap, so Ca, Cb and the replica
    halves formed an island with no DC path, and gmin and source stepping failed. After done the

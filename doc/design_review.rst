@@ -19,8 +19,8 @@ later reading of the plan, again without simulation.
      - Two floored SAR passes err by -1 to +0.5 code; at 2.5 %/code f0 lands 2.25 % low.
      - blocks bp_f0
      - Each pass trips a quarter code above the exact code and the mean is rounded half up, so the
-       error stays within 0.75 code (S2). Taps are placed over the needed vg window only, with
-       a VT-tracking reference, for at most 2 % of f0 per code.
+       error stays within 0.75 code (S2). Taps sit on a diode-connected copy of a resistor half
+       whose source is vref, so they track VT, at most 1.63 % of f0 per code.
      - Controller unit bench (Icarus, behavioural replica and comparator); dac_step prints the tap
        step at every corner.
      - yes
@@ -34,7 +34,9 @@ later reading of the plan, again without simulation.
    * - R3
      - The 2 pF sensor and the second Z output load n1 only, so C1' > C2' (f0 0.954 MHz, Q 1.05).
      - blocks function_tt
-     - C1 is drawn smaller than C2 by the difference.
+     - C1 and C2 are sized so that C1' = C2' as simulated. The conveyors' Z copies carry the
+       X nodes' capacitive current, which outweighs the source, so C1 ended larger than C2
+       (20.7 against 20 pF) for Q = 1.00 at tt.
      - calibrate bench with the 2 pF source. The run of f0 and Q against 0, 2 and 4 pF is not
        made yet.
      - partly
@@ -49,7 +51,8 @@ later reading of the plan, again without simulation.
        with the replica (f0 = 1.09 MHz).
      - blocks function_tt
      - Both bottom plates sit on one shared node through the run, each through its own switch.
-     - replica bench: decay constant against R_rep C_rep / 2; calibrate bench at tt.
+     - replica bench: decay constant against R_rep C_rep / 2 (1.9 % at tt against 1 %, from the
+       distributed gate-channel capacitance; open); calibrate bench at tt.
      - yes
    * - R6
      - With 7.4/4 um halves, ss_hot needs vg above what the buffer can give at 3.0 V.
@@ -79,7 +82,8 @@ later reading of the plan, again without simulation.
      - Calibration transients at a forced 0.2 ns step would take CI past its time.
      - risks CI time
      - Each calibration transient is limited to 3 minutes of CPU, no forced step below 1 ns.
-     - calibrate bench prints cpu_s; the README records the CI duration.
+     - calibrate bench prints cpu_s (515 s at ss_hot to 1657 s at ss_cold, against 180 s; open);
+       the README records the CI duration.
      - yes
    * - S1
      - A 10 uA sensor current present from power-up moves m2 off its resistor's common mode,

@@ -34,14 +34,18 @@ named corner without mismatch unless a sample is named. All are simulated on the
 | calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 |
 | VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt |
 | CPU time of one calibration transient (s) | 536 | 1657 | 515 | 866 | <= 180 (design review) |
-| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | THD_TT | THD_SC | THD_SH | THD_FC | <= -40, extracted core |
-| dynamic range (dB), bench noise | DR_TT | DR_SC | DR_SH | DR_FC | >= 58, extracted core |
+| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -42.4 | THD_SC | -46.3 | -38.2 | <= -40, extracted core |
+| dynamic range (dB), bench noise | 52.9 | 53.2 | 52.9 | 53.1 | >= 58, extracted core |
 | vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.8 | 73.8 | >= 60 |
 | X overshoot, 10 mV Y step (%), bench dxcc_step | 13.3 | 5.4 | 7.1 | 21.0 | <= 10 |
 | DXCCII Rx at 1 MHz (ohm), bench dxcc_char | 116 | 99.7 | 172 | 74 | <= 100 (plan) |
 | DXCCII input noise at 1 MHz (nV/rtHz) | 11.0 | 8.9 | 13.1 | 8.7 | <= 10 (plan) |
 | run window minus T (ns), bench runwin | 0.058 | 0.090 | 0.109 | 0.029 | <= 0.75 (plan) |
 | DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) |
+
+THD and dynamic range come from the second (static) decks of the thd and noise benches, run at each
+corner's calibrated code. The LP noise splits as 11 nA from each conveyor, 1.8 to 2.4 nA from the
+resistors and 0.5 to 0.6 nA from vcm.
 
 The mismatch sample marked none gave no figure: its static run after calibration found no
 operating point (gmin stepping, source stepping and the transient fallback all failed). The THD
