@@ -115,6 +115,19 @@ def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", an
             + circuit(source, supply, clock, controls, bias="dc 10u") + analyses + "\n.end\n")
 
 
+def bp_edges(suffix, with_lp=False):
+    """The -3 dB points of the bp output around its peak, as f_low SUFFIX and f_high SUFFIX."""
+    lp = "\nlet lp = mag(i(vlp))" if with_lp else ""
+    return f"""\
+ac dec 400 1k 10meg
+let bp = mag(i(vbp)){lp}
+meas ac bp_peak{suffix} max bp
+let bp_edge = bp_peak{suffix}/sqrt(2)
+set edge = "$&bp_edge"
+meas ac f_low{suffix} when bp=$edge rise=1
+meas ac f_high{suffix} when bp=$edge fall=1"""
+
+
 def ac_analyses(vddd, uncal_code):
     """f0 and Q from the -3 dB points of the bp output, lp gain at 1 khz; then again at the reset code."""
     bits = "\n".join(f"alter vc_c{bit} dc = {vddd * (uncal_code >> bit & 1)}" for bit in range(6))
@@ -124,27 +137,14 @@ set num_threads=1
 op
 let vg_op_v = v(xbq.vg)
 print vg_op_v
-ac dec 400 1k 10meg
-let bp = mag(i(vbp))
-let lp = mag(i(vlp))
-meas ac bp_peak max bp
-let bp_edge = bp_peak/sqrt(2)
-set edge = "$&bp_edge"
-meas ac f_low when bp=$edge rise=1
-meas ac f_high when bp=$edge fall=1
+{bp_edges("", with_lp=True)}
 meas ac lp_dc find lp at=1k
 let f0_mhz = sqrt(f_low*f_high)/1e6
 let q = sqrt(f_low*f_high)/(f_high-f_low)
 let lp_gain_db = 20*log10(lp_dc)
 print f0_mhz q lp_gain_db
 {bits}
-ac dec 400 1k 10meg
-let bp = mag(i(vbp))
-meas ac bp_peak_uncal max bp
-let bp_edge = bp_peak_uncal/sqrt(2)
-set edge = "$&bp_edge"
-meas ac f_low_uncal when bp=$edge rise=1
-meas ac f_high_uncal when bp=$edge fall=1
+{bp_edges("_uncal")}
 let f0_uncal_mhz = sqrt(f_low_uncal*f_high_uncal)/1e6
 print f0_uncal_mhz
 .endc"""
