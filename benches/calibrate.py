@@ -34,20 +34,25 @@ def link_controller(folder):
     return "./cal_ctrl.vvp"
 
 
+def code_from_levels(levels, vddd):
+    """The code from its bits' final voltages, LSB first; a level near neither rail is an error."""
+    code = 0
+    for index, level in enumerate(levels):
+        if abs(level) < 0.1 * vddd:
+            continue
+        if abs(level - vddd) > 0.1 * vddd:
+            raise spiceout.SpiceOutputError(f"code bit {index} ends at {level:.3f} V, no logic level")
+        code |= 1 << index
+    return code
+
+
 def calibrate(env, vdd, vddd):
     vvp = link_controller(env["SIGNOFF_DIR"])
     text = run.ngspice(decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd),
                        env["SIGNOFF_DIR"], "cal_tran", minutes=60)
     found = spiceout.values(text)
     t_cal, idd, vg = spiceout.need(found, "t_cal_us", "idd_ma", "vg_tran_v")
-    bits = spiceout.need(found, *(f"bit{index}" for index in range(6)))
-    code = 0
-    for index, level in enumerate(bits):
-        if abs(level) < 0.1 * vddd:
-            continue
-        if abs(level - vddd) > 0.1 * vddd:
-            raise spiceout.SpiceOutputError(f"code bit {index} ends at {level:.3f} V, no logic level")
-        code |= 1 << index
+    code = code_from_levels(spiceout.need(found, *(f"bit{index}" for index in range(6))), vddd)
     return {"code": code, "t_cal_us": t_cal, "idd_ma": idd, "vg_tran_v": vg,
             "cpu_s": run.cpu_seconds(text)}
 

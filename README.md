@@ -34,7 +34,7 @@ named corner without mismatch unless a sample is named. All are simulated on the
 | calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 |
 | VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt |
 | CPU time of one calibration transient (s) | 536 | 1657 | 515 | 866 | <= 180 (design review) |
-| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -42.4 | THD_SC | -46.3 | -38.2 | <= -40, extracted core |
+| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -42.4 | -42.3 | -46.3 | -38.2 | <= -40, extracted core |
 | dynamic range (dB), bench noise | 52.9 | 53.2 | 52.9 | 53.1 | >= 58, extracted core |
 | vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.8 | 73.8 | >= 60 |
 | X overshoot, 10 mV Y step (%), bench dxcc_step | 13.3 | 5.4 | 7.1 | 21.0 | <= 10 |
@@ -68,6 +68,10 @@ Set up and run on a fresh machine (ngspice 45, Icarus 13, the IHP kit under `$PD
 to the specification. Only its last line SIGNOFF PASS means signed off; while items stand in
 `signoff/pending` it ends with SIGNOFF OPEN. CI (`.ci/run`) builds the controller from source, runs
 `make test` and then `signoff run` on every configuration in `signoff/`.
+
+A whole CI run (`.ci/run` on a clean clone, 8 cores) took CI_DURATION. Its 28 calibration
+transients (4 corners, 16 mismatch samples, and one inside each thd and noise run) take 515 s of
+CPU at tt and ss_hot and up to 1657 s at ss_cold, so CI misses its 30-minute aim.
 
 ## Layout of the project
 
