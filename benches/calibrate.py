@@ -75,7 +75,7 @@ tran 2n 25u 0 2n
 fourier 200k i(vlp)
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=20)
+                                    source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=40)
     thd = spiceout.thd_percent(text)
     return {"thd_db": 20 * math.log10(thd / 100)}
 
