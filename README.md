@@ -20,20 +20,21 @@ the 4 MHz clock.
 
 ## Results
 
-Figures from one `signoff run signoff/biquad.toml` of this design on a clean clone, each at the
-named corner without mismatch unless a sample is named. All are simulated on the schematic.
+Figures from `.ci/run` (its `signoff run signoff/biquad.toml`) on a clean clone of this design,
+each at the named corner without mismatch unless a sample is named, and from `signoff sim` of the
+same benches. All are simulated on the schematic.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
 | BP f0 after calibration (MHz), bench calibrate | 1.017 | 1.022 | 1.018 | 1.015 | 0.95 to 1.05 |
-| BP f0, four mismatch samples (MHz) | 1.032, 0.976, none, 1.017 | not recorded | 1.025, 0.989, 1.012, 1.012 | not recorded | 0.95 to 1.05 |
+| BP f0, four mismatch samples (MHz) | 1.032, 0.976, none, 1.017 | none, not finished, not finished, none | 1.025, 0.989, 1.012, 1.012 | not finished | 0.95 to 1.05 |
 | BP Q | 1.003 | 0.996 | 1.013 | 0.994 | 0.9 to 1.1 |
 | LP DC gain (dB) | -0.005 | -0.006 | -0.004 | -0.007 | -0.5 to 0.5 |
 | final code, margin to the ends | 29 | 20 | 56, 7 | 9 | margin >= 4 |
 | BP f0 at the reset code 32 (MHz) | 1.054 | 1.202 | 0.808 | 1.398 | reported |
 | calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 |
 | VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt |
-| CPU time of one calibration transient (s) | 536 | 1657 | 515 | 866 | <= 180 (design review) |
+| CPU time of one calibration transient (s) | 564 | 1698 | 533 | 916 | <= 180 (design review) |
 | LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -42.4 | -42.3 | -46.3 | -38.2 | <= -40, extracted core |
 | dynamic range (dB), bench noise | 52.9 | 53.2 | 52.9 | 53.1 | >= 58, extracted core |
 | vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.8 | 73.8 | >= 60 |
@@ -47,7 +48,7 @@ THD and dynamic range come from the second (static) decks of the thd and noise b
 corner's calibrated code. The LP noise splits as 11 nA from each conveyor, 1.8 to 2.4 nA from the
 resistors and 0.5 to 0.6 nA from vcm.
 
-The mismatch sample marked none gave no figure: its static run after calibration found no
+A mismatch sample marked none gave no figure: its static run after calibration found no
 operating point (gmin stepping, source stepping and the transient fallback all failed). The THD
 and dynamic-range rows count only on the extracted core, which is not drawn yet, so both stay
 open whatever the schematic gives.
@@ -69,9 +70,11 @@ to the specification. Only its last line SIGNOFF PASS means signed off; while it
 `signoff/pending` it ends with SIGNOFF OPEN. CI (`.ci/run`) builds the controller from source, runs
 `make test` and then `signoff run` on every configuration in `signoff/`.
 
-A whole CI run (`.ci/run` on a clean clone, 8 cores) took CI_DURATION. Its 28 calibration
-transients (4 corners, 16 mismatch samples, and one inside each thd and noise run) take 515 s of
-CPU at tt and ss_hot and up to 1657 s at ss_cold, so CI misses its 30-minute aim.
+CI takes far longer than its 30-minute aim. The clean-clone run on 8 cores behind the table had
+finished 14 of its 28 calibration transients after 40 minutes and was still running after 80; a
+whole run is not recorded yet. The transients (4 corners, 16 mismatch samples, and one inside
+each thd and noise run) take 465 to 592 s of CPU at tt and ss_hot, 916 s at ff_cold and 1698 s
+at ss_cold, so a whole run should take about 100 minutes, inside CI's 120-minute limit.
 
 ## Layout of the project
 
