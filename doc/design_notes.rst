@@ -57,9 +57,9 @@ Static runs found a wrong operating point
    feeds 10 uA DC.
 
 Static run finds no operating point in some mismatch samples
-   After calibration the AC, noise and THD runs start from a fresh operating point. In three of
-   the sixteen mismatch samples (tt sample 3, ss_cold samples 1 and 4) gmin stepping, source
-   stepping and the transient fallback all failed; tt sample 3 first reports a singular matrix
+   After calibration the AC, noise and THD runs start from a fresh operating point. In six of
+   the sixteen mismatch samples (tt sample 3, ss_cold samples 1 and 4, ff_cold samples 2 to 4)
+   gmin stepping, source stepping and the transient fallback all failed; tt sample 3 first reports a singular matrix
    at the compensation node of the second conveyor. 1 Tohm and 1 Gohm shunts on every node did
    not help. This is open; node sets taken from the end of the calibration transient are the
    next thing to try.

@@ -27,7 +27,7 @@ same benches. All are simulated on the schematic.
 | figure | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
 | BP f0 after calibration (MHz), bench calibrate | 1.017 | 1.022 | 1.018 | 1.015 | 0.95 to 1.05 |
-| BP f0, four mismatch samples (MHz) | 1.032, 0.976, none, 1.017 | none, not finished, not finished, none | 1.025, 0.989, 1.012, 1.012 | not finished | 0.95 to 1.05 |
+| BP f0, four mismatch samples (MHz) | 1.032, 0.976, none, 1.017 | none, 0.979, 1.006, none | 1.025, 0.989, 1.012, 1.012 | 1.032, none, none, none | 0.95 to 1.05 |
 | BP Q | 1.003 | 0.996 | 1.013 | 0.994 | 0.9 to 1.1 |
 | LP DC gain (dB) | -0.005 | -0.006 | -0.004 | -0.007 | -0.5 to 0.5 |
 | final code, margin to the ends | 29 | 20 | 56, 7 | 9 | margin >= 4 |
@@ -71,8 +71,8 @@ to the specification. Only its last line SIGNOFF PASS means signed off; while it
 `make test` and then `signoff run` on every configuration in `signoff/`.
 
 CI takes far longer than its 30-minute aim. The clean-clone run on 8 cores behind the table had
-finished 14 of its 28 calibration transients after 40 minutes and was still running after 80; a
-whole run is not recorded yet. The transients (4 corners, 16 mismatch samples, and one inside
+finished 14 of its 28 calibration transients after 40 minutes and was still running, in the thd
+and noise benches of the cold corners, after 60; a whole run is not recorded yet. The transients (4 corners, 16 mismatch samples, and one inside
 each thd and noise run) take 465 to 592 s of CPU at tt and ss_hot, 916 s at ff_cold and 1698 s
 at ss_cold, so a whole run should take about 100 minutes, inside CI's 120-minute limit.
 
