@@ -1,6 +1,6 @@
 * bias: the bench's 10 uA reference mirrored to every block as cascoded sinks
 
-.subckt bias ibias ib1 ib2 ib_dac vdd vss
+.subckt bias ibias ib1 ib2 ib_dac ib_dump vdd vss
 
 * stacked diodes, cascode gate on top
 xcasin ibias ibias nmid vss sg13_hv_nmos w=4u l=1u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u    ; cascode, vgs ~1 v
@@ -17,6 +17,10 @@ xref2 n2 nmid vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2
 * dac
 xcas3 ib_dac ibias n3 vss sg13_hv_nmos w=4u l=1u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 xref3 n3 nmid vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+
+* dump follower
+xcas4 ib_dump ibias n4 vss sg13_hv_nmos w=4u l=1u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xref4 n4 nmid vss vss sg13_hv_nmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 
 * bias lines run across the core
 xw1 ibias vss cparasitic c=30f

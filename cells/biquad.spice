@@ -4,10 +4,10 @@
 .subckt biquad iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 + sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 arm cclk cmp vdd vddd vss
 
-xcore iin ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb hsmp hsa0 hsa1 hsa2 hsa3 hsa4 hsb0 hsb1 hsb2 hsb3 hsb4
-+ run enb vdd vss filter_core
+xcore iin dump ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb hsmp hsa0 hsa1 hsa2 hsa3 hsa4 hsb0 hsb1 hsb2 hsb3 hsb4
++ run hen enb vdd vss filter_core
 xdac vref vcm hc0 hc1 hc2 hc3 hc4 hc5 hvcm vg vdd vss ib_dac dac
-xbias ibias ib1 ib2 ib_dac vdd vss bias
+xbias ibias ib1 ib2 ib_dac ib_dump vdd vss bias
 xcmp ca cb hcclk cmp vdd vddd vss comparator
 xwin hclk harm run runb vdd vss runwin
 
@@ -35,9 +35,13 @@ xlarm arm harm harmb vddd vdd vss levelshift
 xlcclk cclk hcclk hcclkb vddd vdd vss levelshift
 xlrclk rclk hclk hclkb vddd vdd vss levelshift
 
+* follower that takes the sensor current until done
+xdump vref dump dump hen enb ib_dump vdd vss dump
+
 * long nets
 xwvcm vcm vss cparasitic c=100f
 xwca ca vss cparasitic c=20f
 xwcb cb vss cparasitic c=20f
+xwdump dump vss cparasitic c=30f
 
 .ends biquad

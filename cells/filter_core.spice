@@ -1,14 +1,14 @@
-* filter_core: two conveyors, the balanced triode resistors, the integrating capacitors and the replica
+* filter_core: two conveyors, the balanced triode resistors, the integrating capacitors, the replica and the input pair
 
-.subckt filter_core iin ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb smp sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4
-+ run enb vdd vss
+.subckt filter_core iin dump ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb smp sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4
++ run hen enb vdd vss
 
 * first integrator: the input node (n1) sums the source, zn1 and zn2
-xdx1 iin xp1 xn1 n2 iin ibp vcm ib1 vdd vss dxcc
-xc1 iin ihp cap_cmim w=117.4u l=117.4u     ; 20.7 pf: sets q = 1 against the z outputs' capacitive current, with the source's 2 pf on n1
+xdx1 n1 xp1 xn1 n2 n1 ibp vcm ib1 vdd vss dxcc
+xc1 n1 ihp cap_cmim w=117.4u l=117.4u     ; 20.7 pf: sets q = 1 against the z outputs' capacitive current, with the source's 2 pf on n1
 
 * second integrator
-xdx2 n2 xp2 xn2 ilp iin ilp2 vcm ib2 vdd vss dxcc
+xdx2 n2 xp2 xn2 ilp n1 ilp2 vcm ib2 vdd vss dxcc
 xc2 n2 vss cap_cmim w=115.47u l=115.47u   ; 20 pf
 
 * r1 and r2, each two halves between its conveyor's xp and xn
@@ -20,8 +20,13 @@ xr2b m2 vg xn2 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=2
 * replica, sampling m1 and m2
 xrep ca cb m1 m2 vg smp sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 run enb vdd vss replica
 
+* input pair: iin goes to the dump follower until done, then to n1
+xsdump iin hen dump vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1 kohm at ss_hot, 3.0 v
+xsn1 iin enb n1 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; as xsdump, a few ff on n1
+
 * wire loads on the long nets
-xwn1 iin vss cparasitic c=60f
+xwn1 n1 vss cparasitic c=60f
+xwin iin vss cparasitic c=20f
 xwn2 n2 vss cparasitic c=60f
 xwxp1 xp1 vss cparasitic c=30f
 xwxn1 xn1 vss cparasitic c=30f
