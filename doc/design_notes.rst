@@ -161,6 +161,29 @@ Tap placement
    10 codes of margin at ff_cold and ss_hot and keeps every corner at or below 1.63 % of f0 per
    code.
 
+Input diversion
+---------------
+
+Single-stage follower could not hold the dump node
+   The first dump follower, a PMOS-input five-transistor OTA with a 50 uA tail and a 40/1 um
+   pair, let its output move 50 mV at 11 uA of load (tt). At 25 uA a device the thick-oxide pair
+   runs at a gm/Id of about 9 /V, far from weak inversion, so 50 mV steers only a fifth of the
+   tail. A class-A output stage now follows the pair. Its 20 uA PMOS source sets the current the
+   follower can source, and the loop gain holds the output within 7 mV until that current runs
+   out (15 mV at 0.5 mA of sink). The drive is 20.5 to 20.7 uA at every corner on 41 uA of
+   supply.
+
+Tail squeezed at ss_cold
+   With a 4/4 um pair at 10 uA a side, the pair's sources sat at 2.74 V at ss_cold, which left
+   0.26 V across the tail at 3.0 V. The tail now carries 10 uA from PMOS mirrors at 2.5 uA per
+   5 um finger, and the pair is 8/4 um, which leaves 0.64 V.
+
+Singular matrix at the compensation node
+   With the zero resistor on the first-stage output and the capacitor on out, ngspice reported
+   a singular matrix at the node between them at ss_cold and ff_cold before gmin stepping. The
+   capacitor now sits on the first-stage output and the resistor on out. The warning is gone
+   and the phase margin is the same within 0.1 degree.
+
 Controller and 3.3 V logic
 --------------------------
 
