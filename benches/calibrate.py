@@ -1,16 +1,15 @@
-"""Command bench: calibrate the whole circuit from a supply ramp, then measure at the final code.
+"""Command bench of the whole circuit: calibration from a supply ramp, and static runs at a code.
 
-python3 benches/calibrate.py [calibrate|thd|noise]
+python3 benches/calibrate.py [calibrate|thd|noise|sensor]
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from lib import decks, run, spiceout  # noqa: E402
+from lib import decks, run, search, spiceout  # noqa: E402
 
 RESET_CODE = 32
 NOISE_GROUPS = {
@@ -20,6 +19,10 @@ NOISE_GROUPS = {
     "conveyor2": r"xcore\.xdx2\.",
     "replica": r"xcore\.xrep\.",
     "dac": r"xdac\.",
+}
+SENSOR_CASES = {
+    "dc": "iin_dc 0 iin dc 10u",
+    "ac": "iin_ac 0 iin dc 0 sin(0 10u 200k)",
 }
 
 
@@ -46,24 +49,57 @@ def code_from_levels(levels, vddd):
     return code
 
 
-def calibrate(env, vdd, vddd):
-    vvp = link_controller(env["SIGNOFF_DIR"])
-    text = run.ngspice(decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd),
-                       env["SIGNOFF_DIR"], "cal_tran", minutes=60)
+def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
+    """One calibration transient: its code, timing, idle current, cost and end state."""
+    folder = Path(env["SIGNOFF_DIR"])
+    vvp = link_controller(folder)
+    (folder / decks.END_STATE).unlink(missing_ok=True)
+    text = run.ngspice(decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd, source=source),
+                       folder, name, minutes=60)
     found = spiceout.values(text)
     t_cal, idd, vg = spiceout.need(found, "t_cal_us", "idd_ma", "vg_tran_v")
     code = code_from_levels(spiceout.need(found, *(f"bit{index}" for index in range(6))), vddd)
+    end_state = folder / decks.END_STATE
+    if not end_state.exists():
+        raise run.SimulationError(f"{name}: ngspice wrote no end state")
+    start = decks.nodesets(end_state.read_text())
+    if not start:
+        raise run.SimulationError(f"{name}: the end state holds no node of the ip")
+    (folder / f"{name}.nodeset").write_text("\n".join(start) + "\n")
     return {"code": code, "t_cal_us": t_cal, "idd_ma": idd, "vg_tran_v": vg,
-            "cpu_s": run.cpu_seconds(text)}
+            "tran_iterations": run.transient_iterations(text), "start": start}
 
 
-def measure_ac(env, vdd, vddd, code):
-    text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    analyses=decks.ac_analyses(vddd, RESET_CODE)),
-                       env["SIGNOFF_DIR"], "static_ac", minutes=8)
+def measure_ac(env, vdd, vddd, codes, name, start=None):
+    """f0, Q and LP gain at each code, from one static run: {code: {"f0_mhz": ..., ...}}."""
+    text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, codes[0],
+                                    analyses=decks.ac_analyses(vddd, codes), start=start),
+                       env["SIGNOFF_DIR"], name, minutes=10)
     found = spiceout.values(text)
-    names = ("f0_mhz", "q", "lp_gain_db", "f0_uncal_mhz", "vg_op_v")
-    return dict(zip(names, spiceout.need(found, *names)))
+    result = {}
+    for code in codes:
+        names = [f"{figure}_{code}" for figure in ("f0_mhz", "q", "lp_gain_db")]
+        result[code] = dict(zip(("f0_mhz", "q", "lp_gain_db"), spiceout.need(found, *names)))
+    return result
+
+
+def search_code(env, vdd, vddd, start=None, known=None, first=search.FIRST_PAIR):
+    """The code whose f0 is nearest 1.00 MHz at this corner, by a short .ac search.
+
+    known: f0 already measured by code, which the search takes without running them again.
+    """
+    known = dict(known or {})
+    runs = []
+
+    def measure(codes):
+        wanted = [code for code in codes if code not in known]
+        if wanted:
+            runs.append(wanted)
+            measured = measure_ac(env, vdd, vddd, wanted, f"search_{len(runs)}", start=start)
+            known.update({code: figures["f0_mhz"] for code, figures in measured.items()})
+        return {code: known[code] for code in codes}
+
+    return search.nearest_code(measure, first=first)
 
 
 def measure_thd(env, vdd, vddd, code):
@@ -77,7 +113,10 @@ fourier 200k i(vlp)
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
                                     source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=40)
     thd = spiceout.thd_percent(text)
-    return {"thd_db": 20 * math.log10(thd / 100)}
+    harmonics = spiceout.harmonics(text)
+    return {"thd_db": 20 * math.log10(thd / 100),
+            "hd2_db": 20 * math.log10(harmonics[2]),
+            "hd3_db": 20 * math.log10(harmonics[3])}
 
 
 def measure_noise(env, vdd, vddd, code):
@@ -98,19 +137,57 @@ print all
     return figures
 
 
+def run_calibrate(env, vdd, vddd):
+    result = calibrate(env, vdd, vddd)
+    code = result["code"]
+    # the search starts from the calibrated code's neighbours, measured in the same static run
+    neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= 63]
+    codes = [code, RESET_CODE] + [other for other in neighbours if other != RESET_CODE]
+    measured = measure_ac(env, vdd, vddd, codes, "static_ac", start=result["start"])
+    first = tuple(neighbours) if len(neighbours) == 2 else (code, neighbours[0])
+    searched, _ = search_code(env, vdd, vddd, start=result["start"],
+                              known={other: figures["f0_mhz"] for other, figures in measured.items()},
+                              first=tuple(sorted(first)))
+    figures = {name: result[name] for name in ("code", "t_cal_us", "idd_ma", "vg_tran_v", "tran_iterations")}
+    figures.update(measured[code])
+    figures["f0_uncal_mhz"] = measured[RESET_CODE]["f0_mhz"]
+    figures["code_margin"] = min(code, 63 - code)
+    figures["code_searched"] = searched
+    figures["code_error"] = code - searched
+    figures["code_error_abs"] = abs(code - searched)
+    return figures
+
+
+def run_sensor(env, vdd, vddd):
+    """Calibrations with the sensor driving iin from power-up, against one without input."""
+    quiet = calibrate(env, vdd, vddd, name="cal_quiet")
+    figures = {"code_quiet": quiet["code"], "tran_iterations": quiet["tran_iterations"]}
+    codes = {"quiet": quiet["code"]}
+    for case, source in SENSOR_CASES.items():
+        loaded = calibrate(env, vdd, vddd, name=f"cal_{case}", source=source)
+        codes[case] = loaded["code"]
+        figures[f"code_{case}"] = loaded["code"]
+        figures[f"code_shift_{case}"] = abs(loaded["code"] - quiet["code"])
+        figures["tran_iterations"] = max(figures["tran_iterations"], loaded["tran_iterations"])
+    distinct = sorted(set(codes.values()))
+    measured = measure_ac(env, vdd, vddd, distinct, "static_ac", start=quiet["start"])
+    for case in SENSOR_CASES:
+        ratio = measured[codes[case]]["f0_mhz"] / measured[codes["quiet"]]["f0_mhz"]
+        figures[f"f0_shift_{case}_pct"] = abs(ratio - 1) * 100
+    return figures
+
+
 def main(mode):
     env = run.environment()
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
-    result = calibrate(env, vdd, vddd)
-    figures = {"code": result["code"], "cpu_s": result["cpu_s"]}
     if mode == "calibrate":
-        figures.update(result)
-        figures["code_margin"] = min(result["code"], 63 - result["code"])
-        figures.update(measure_ac(env, vdd, vddd, result["code"]))
-    elif mode == "thd":
-        figures.update(measure_thd(env, vdd, vddd, result["code"]))
-    elif mode == "noise":
-        figures.update(measure_noise(env, vdd, vddd, result["code"]))
+        figures = run_calibrate(env, vdd, vddd)
+    elif mode == "sensor":
+        figures = run_sensor(env, vdd, vddd)
+    elif mode in ("thd", "noise"):
+        code, found = search_code(env, vdd, vddd)
+        figures = {"code": code, "f0_search_mhz": found[code]}
+        figures.update(measure_thd(env, vdd, vddd, code) if mode == "thd" else measure_noise(env, vdd, vddd, code))
     else:
         raise SystemExit(f"unknown mode {mode}")
     for name, value in figures.items():
@@ -120,6 +197,6 @@ def main(mode):
 if __name__ == "__main__":
     try:
         main(sys.argv[1] if len(sys.argv) > 1 else "calibrate")
-    except (run.SimulationError, spiceout.SpiceOutputError) as error:
+    except (run.SimulationError, spiceout.SpiceOutputError, search.SearchError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         sys.exit(1)

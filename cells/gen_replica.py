@@ -2,13 +2,14 @@
 
 import sys
 
-UNITS_K = 6        # threshold kick segment
-UNITS_REST = 37    # dv minus the threshold kick
+UNITS_K = 10       # threshold kick segment
+UNITS_REST = 59    # dv minus the threshold kick
+UNIT = "w=6.4u l=0.5u"  # 31 ohm, so that dv stays at 43 of the first 50 ohm units
 
 
 def chain(top, bottom, count, tag):
     nodes = [top] + [f"{tag}{index}" for index in range(1, count)] + [bottom]
-    return [f"xu{tag}{index} {nodes[index]} {nodes[index + 1]} vss rppd w=4u l=0.5u" for index in range(count)]
+    return [f"xu{tag}{index} {nodes[index]} {nodes[index + 1]} vss rppd {UNIT}" for index in range(count)]
 
 
 def netlist():
@@ -25,6 +26,10 @@ def netlist():
         "* top switches to the filter's resistor midpoints",
         "xta ca smp m1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.0p ad=3.0p ps=16u pd=16u    ; ~250 ohm, settles 8 pf in two periods",
         "xtb cb smp m2 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.0p ad=3.0p ps=16u pd=16u",
+        "",
+        "* top plates parked at vss after done, so that no node floats",
+        "xpa ca enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; minimum junction on the sampled node",
+        "xpb cb enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "",
         "* replica resistor, with the run switch in the middle so that both sides load alike",
         "xr1 ca vg r1 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u     ; same half as the filter's",
@@ -46,7 +51,8 @@ def netlist():
         "* kick divider, powered only while calibrating",
         "xen dtop enb vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=13u pd=13u",
         "xrtop dtop t0 vss rppd w=2u l=306u    ; ~66 ua, vb0 ~0.45 v at 3.3 v",
-        f"* k = {UNITS_K}/{UNITS_K + UNITS_REST}, from identical 50 ohm units",
+        f"* k = {UNITS_K}/{UNITS_K + UNITS_REST}, from identical units; 10/69 rather than 6/43 takes out the 1.9 % by which",
+        "* f0 read high at every corner, since the trip sits where exp(-t/tau') = k",
     ]
     lines += chain("t0", "t1", UNITS_REST, "ua")
     lines += chain("t1", "t2", UNITS_K, "ub")

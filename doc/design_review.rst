@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reading and hand calculation. Each finding is
 kept below with the test or run that covers it. A second set of cases (S1 to S3) came from a
-later reading of the plan, again without simulation.
+later reading of the plan, again without simulation. After the first circuit ran, its
+measurements were read against the plan once more (R11 to R21). R12, R16, R20 and R21 belong to the
+conveyor's redesign and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +91,9 @@ later reading of the plan, again without simulation.
      - A 10 uA sensor current present from power-up moves m2 off its resistor's common mode,
        so the replica is biased 6 mV low and f0 settles ~2 % low.
      - risks bp_f0
-     - Divert iin away from n1 until done. Not built yet.
-     - calibrate cases with 10 uA DC and AC at the input from power-up. Not made yet.
-     - no
+     - iin is steered into a dump node until done (R18).
+     - sensor bench at tt and ss_cold.
+     - yes
    * - S2
      - A half-code skew with a rounded mean errs by up to one code for a comparator offset of
        half a code.
@@ -105,4 +107,59 @@ later reading of the plan, again without simulation.
      - Both rows stay on the pending list until the extracted core runs them in the drawn core's
        own configuration.
      - Pending list.
+     - yes
+   * - R11
+     - The replica's plates stayed on m1 and m2 after done. The midpoints move by about
+       v^2/(2 Vov) at twice the signal frequency, and 8.35 pF there gave HD2 -42.4 dBc at tt.
+     - blocks lp_thd
+     - The top switches open at done and stay open, and small NMOS devices park the top plates
+       at vss (the bottom plates rest on the unpowered divider). The static decks set the
+       controls exactly as done leaves them.
+     - thd bench prints hd2_db and hd3_db at the searched code at every corner (row lp_hd2,
+       HD2 <= -60 dBc). The extracted m-node capacitance waits for the drawn core.
+     - partly
+   * - R13
+     - One calibration transient took 89,000 to 95,000 ngspice transient iterations at tt and
+       three times that at ss_cold, so CI would not land on a 2-core machine.
+     - blocks every landing
+     - The run clock reaches the analog side once during settling instead of four times. Looser
+       step control was tried three ways and each stopped with a timestep too small at some
+       corner (design notes), so the transient keeps its options.
+     - calibrate bench prints tran_iterations (row cal_iterations, 45,000 at most); .ci/run
+       prints its wall time and its children's CPU time.
+     - yes
+   * - R14
+     - thd and noise each ran a calibration transient.
+     - risks CI time
+     - Both find the code nearest 1.00 MHz by a static .ac search (two codes, interpolation in
+       ln f0, then the code it gives and its neighbour). The calibrate bench prints its
+       distance from the calibrated code.
+     - row code_error (at most one code) at every corner; unit tests of the search.
+     - yes
+   * - R15
+     - In 6 of 16 mismatch samples the static run after calibration found no operating point.
+     - blocks bp_f0, bp_q
+     - The static runs start from node sets taken from the end of the calibration transient
+       (wrnodev). The top plates no longer float after done.
+     - calibrate bench at every corner and sample.
+     - yes
+   * - R17
+     - f0 after calibration read 1.5 to 2.4 % high at every corner.
+     - blocks bp_f0
+     - k is 10/69 instead of 6/43, which lowers the replica's trip by 1.9 % of f0.
+     - bp_f0 and code_error rows. The 30-sample run is not made yet.
+     - partly
+   * - R18
+     - Dumping iin into vcm (500 kohm, 20 pF) would lift vcm 0.5 V/us at 10 uA.
+     - blocks function_corners with a live sensor
+     - The dump node is driven by a two-stage follower of vref that sources 20 uA, sinks far
+       more, and is unpowered after done.
+     - dump bench (drive, phase margin, current after done) at every corner; sensor bench with
+       10 uA DC and 10 uA peak at 200 kHz from power-up at tt and ss_cold.
+     - yes
+   * - R19
+     - make on a fresh machine exited with status 2 because a row in seconds missed.
+     - user-facing
+     - The cost row counts iterations; make runs only the calibrate bench and its rows.
+     - make on a fresh clone.
      - yes

@@ -103,7 +103,6 @@ module cal_ctrl (
                         end else begin
                             state <= FINISHED;
                             code  <= code_mean;
-                            smp   <= 1'b1;
                         end
                     end else begin
                         phase <= phase + 3'd1;
@@ -122,8 +121,8 @@ module cal_ctrl (
     // edge of the shifted clock, so arm changes half a period away from it on
     // both sides. The kick then lands half a period after the top switches
     // open, and cmp is taken half a period into the evaluation.
-    // After done the top switches stay closed and both plates rest on the
-    // shared tap, so no replica node is left floating.
+    // After done the top switches stay open, so m1 and m2 carry no plate, and
+    // both bottom plates rest on the shared tap while the replica parks the tops.
     // The plates return to the sample taps on the falling edge after smp
     // closes (t = 0.5, not 0): a plate select cannot change on both edges and
     // stay a plain register, and 1.5 periods of sampling is ample.
@@ -167,13 +166,14 @@ module cal_ctrl (
                 end
 
                 // The last settle periods sample ahead of the first decision, so that it
-                // does not start from the capacitors' power-up charge, and clock arm = 0
-                // into the run-window flip-flop, which has no reset of its own.
+                // does not start from the capacitors' power-up charge. The first of them
+                // clocks arm = 0 into the run-window flip-flop, which has no reset of its
+                // own; one edge clears it, and every further edge costs simulation time.
                 default: begin
                     sa  <= (periods >= 5'(FAST_PERIODS)) ? sample_a : TAP_MID;
                     sb  <= (periods >= 5'(FAST_PERIODS)) ? sample_b : TAP_MID;
                     arm <= 1'b0;
-                    run_gate <= (periods >= 5'(FAST_PERIODS));
+                    run_gate <= (periods == 5'(FAST_PERIODS));
                 end
             endcase
         end

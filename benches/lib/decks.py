@@ -5,6 +5,7 @@ mismatch sample draws the same devices in each. Bench elements (sources, bridges
 draw nothing.
 """
 
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -13,6 +14,8 @@ PERIOD = 250e-9
 RAMP = 2e-6          # vdd and vddd rise from 0 V
 RESET_RELEASE = 3e-6
 AFTER_DONE = 1.5e-6  # idle window after done for the supply current
+
+END_STATE = "end_state.ic"
 
 CONTROLS = ["rclk", "done", "cclk", "arm", "sb4", "sb3", "sb2", "sb1", "sb0", "sa4", "sa3", "sa2", "sa1", "sa0",
             "smp", "en", "vcm_fast", "c5", "c4", "c3", "c2", "c1", "c0"]
@@ -96,23 +99,44 @@ aout [{outputs}] [{pins}] logic_out"""
 .meas tran vcm_tran_v find v(xbq.vcm) at={stop - 20e-9:.5g}
 """
     # XSPICE lowers trtol to 1 for the whole circuit; xtrtol restores the analog default, which halves
-    # the time points spent on each level-shifter edge
+    # the time points spent on each level-shifter edge. Looser step control (chgtol 1e-12, trap,
+    # reltol 3e-4 with xtrtol 14) stopped on a timestep too small at some corner.
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures
-            + f".control\nset num_threads=1\nset xtrtol=7\ntran 1n {stop:.4g} 0 5n\nrusage totalcputime\n.endc\n.end\n")
+            + f".control\nset num_threads=1\nset xtrtol=7\ntran 1n {stop:.4g} 0 5n\n"
+            + f"rusage all\nwrnodev {END_STATE}\n.endc\n.end\n")
 
 
-def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses=""):
-    """The circuit after done: the code as static logic levels, every other control where done leaves it."""
+def nodesets(ic_text):
+    """.nodeset lines from wrnodev's .ic lines, for the nodes inside the ip only."""
+    lines = []
+    for line in ic_text.splitlines():
+        match = re.match(r"^\.ic\s+v\((xbq\.[^)\s]+)\)\s*=\s*(\S+)\s*$", line)
+        if match:
+            lines.append(f".nodeset v({match[1]})={match[2]}")
+    return lines
+
+
+def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses="", start=None):
+    """The circuit after done: the code as static logic levels, every other control where done leaves it.
+
+    start: .nodeset lines for the operating point, such as the end of the calibration transient.
+    """
     supply = f"vsup vdd 0 {vdd}\nvlog vddd 0 {vddd}"
     clock = ""
     levels = {name: 0.0 for name in CONTROLS}
-    levels.update({"smp": vddd, "sa2": vddd, "sb2": vddd})
+    levels.update({"sa2": vddd, "sb2": vddd})
     levels.update({f"c{bit}": vddd * (code >> bit & 1) for bit in range(6)})
     controls = "* controls as done leaves them, code as logic levels\n" + "\n".join(
         f"vc_{name} {name} 0 {levels[name]}" for name in CONTROLS if name != "done")
+    guess = ("* operating point from the end of the calibration transient\n" + "\n".join(start) + "\n") if start else ""
     return (f"static run at code {code}\n{common(header, netlist)}"
-            + circuit(source, supply, clock, controls, bias="dc 10u") + analyses + "\n.end\n")
+            + circuit(source, supply, clock, controls, bias="dc 10u") + guess + analyses + "\n.end\n")
+
+
+def code_levels(vddd, code):
+    """alter lines that set the code sources of the static deck to code."""
+    return "\n".join(f"alter vc_c{bit} dc = {vddd * (code >> bit & 1)}" for bit in range(6))
 
 
 def bp_edges(suffix, with_lp=False):
@@ -128,23 +152,21 @@ meas ac f_low{suffix} when bp=$edge rise=1
 meas ac f_high{suffix} when bp=$edge fall=1"""
 
 
-def ac_analyses(vddd, uncal_code):
-    """f0 and Q from the -3 dB points of the bp output, lp gain at 1 khz; then again at the reset code."""
-    bits = "\n".join(f"alter vc_c{bit} dc = {vddd * (uncal_code >> bit & 1)}" for bit in range(6))
-    return f"""\
-.control
-set num_threads=1
-op
-let vg_op_v = v(xbq.vg)
-print vg_op_v
-{bp_edges("", with_lp=True)}
-meas ac lp_dc find lp at=1k
-let f0_mhz = sqrt(f_low*f_high)/1e6
-let q = sqrt(f_low*f_high)/(f_high-f_low)
-let lp_gain_db = 20*log10(lp_dc)
-print f0_mhz q lp_gain_db
-{bits}
-{bp_edges("_uncal")}
-let f0_uncal_mhz = sqrt(f_low_uncal*f_high_uncal)/1e6
-print f0_uncal_mhz
-.endc"""
+def ac_analyses(vddd, codes):
+    """For each code in turn: f0 and Q from the -3 dB points of the bp output, lp gain at 1 khz.
+
+    Prints f0_mhz_CODE, q_CODE and lp_gain_db_CODE; the deck starts at the first code. Each .ac
+    finds its own operating point, which costs far more than the sweep, so no separate op is run.
+    """
+    steps = []
+    for index, code in enumerate(codes):
+        suffix = f"_{code}"
+        steps.append(f"""\
+{code_levels(vddd, code) if index else ""}
+{bp_edges(suffix, with_lp=True)}
+meas ac lp_dc{suffix} find lp at=1k
+let f0_mhz{suffix} = sqrt(f_low{suffix}*f_high{suffix})/1e6
+let q{suffix} = sqrt(f_low{suffix}*f_high{suffix})/(f_high{suffix}-f_low{suffix})
+let lp_gain_db{suffix} = 20*log10(lp_dc{suffix})
+print f0_mhz{suffix} q{suffix} lp_gain_db{suffix}""")
+    return ".control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc"

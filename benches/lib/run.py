@@ -45,8 +45,9 @@ def ngspice(deck_text, folder, name, minutes=10):
     return text
 
 
-def cpu_seconds(text):
-    match = re.search(rf"Total (?:CPU|analysis) time(?: \(seconds\))?\s*=\s*({spiceout.NUMBER})", text)
-    if not match:
-        raise spiceout.SpiceOutputError("the log holds no CPU time")
-    return float(match[1])
+def transient_iterations(text):
+    """Newton iterations of the transient analysis, from the log of 'rusage all'."""
+    counts = re.findall(rf"^\s*Transient iterations\s*=\s*({spiceout.NUMBER})\s*$", text, re.M)
+    if not counts:
+        raise spiceout.SpiceOutputError("the log holds no transient iteration count")
+    return int(float(counts[-1]))

@@ -37,6 +37,18 @@ def thd_percent(text):
     return float(matches[-1])
 
 
+def harmonics(text):
+    """Normalised magnitudes of the last Fourier analysis in the log: {harmonic: magnitude}."""
+    blocks = text.split("Fourier analysis for")
+    if len(blocks) < 2:
+        raise SpiceOutputError("the log holds no Fourier analysis")
+    row = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$", re.M)
+    found = {int(match[1]): float(match[5]) for match in row.finditer(blocks[-1])}
+    if found.get(1) != 1.0 or 2 not in found or 3 not in found:
+        raise SpiceOutputError("the last Fourier analysis has no harmonic table up to the third")
+    return found
+
+
 def noise_terms(text):
     """Integrated output noise per noise source from 'print all' in the noise2 plot: {source: rms}.
 

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
 import calibrate  # noqa: E402
-from lib import run, spiceout  # noqa: E402
+from lib import decks, run, spiceout  # noqa: E402
 
 
 def test_code_reads_lsb_first():
@@ -24,13 +24,39 @@ def test_code_refuses_a_level_between_rails():
         calibrate.code_from_levels([0, 0, 0, 0.6, 0, 0], 1.2)
 
 
-def test_cpu_time_is_read():
-    assert run.cpu_seconds("Total analysis time (seconds) = 535.9\n") == pytest.approx(535.9)
+def test_transient_iterations_are_read():
+    text = (Path(__file__).resolve().parents[1] / "cases" / "ngspice_harmonics.txt").read_text()
+    assert run.transient_iterations(text) == 10014
 
 
-def test_cpu_time_missing_fails():
+def test_transient_iterations_missing_or_garbled_fail():
     with pytest.raises(spiceout.SpiceOutputError):
-        run.cpu_seconds("Total elapsed time = n/a\n")
+        run.transient_iterations("Total analysis time (seconds) = 535.9\nTransient iterations for the last time point = 0\n")
+    with pytest.raises(spiceout.SpiceOutputError):
+        run.transient_iterations("Transient iterations = many\n")
+
+
+def test_nodesets_keep_the_ip_nodes_only():
+    ic = """* Intermediate Transient Solution
+.ic v(vdd) = 3.3
+.ic v(xbq.vg) = 2.58621
+.ic v(xbq.xcore.xdx2.kap) = -1.5e-03
+.ic v(xbq.xcore.m1 = 1.2
+"""
+    assert decks.nodesets(ic) == [".nodeset v(xbq.vg)=2.58621", ".nodeset v(xbq.xcore.xdx2.kap)=-1.5e-03"]
+
+
+def test_nodesets_of_an_empty_state_are_empty():
+    assert decks.nodesets("* Intermediate Transient Solution\n") == []
+
+
+def test_static_deck_leaves_the_top_switches_open():
+    deck = decks.static("h.spice", "n.spice", 3.3, 1.2, 41, start=[".nodeset v(xbq.vg)=2.5"])
+    assert "vc_smp smp 0 0.0" in deck
+    assert "vc_sa2 sa2 0 1.2" in deck and "vc_en en 0 0.0" in deck
+    # 41 = 101001, least significant bit first
+    assert [f"vc_c{bit} c{bit} 0 {level}" in deck for bit, level in enumerate((1.2, 0.0, 0.0, 1.2, 0.0, 1.2))] == [True] * 6
+    assert ".nodeset v(xbq.vg)=2.5" in deck
 
 
 def test_bench_outside_signoff_fails(monkeypatch):

@@ -69,3 +69,28 @@ def test_noise_group_order_decides_overlap():
 def test_noise_without_total_fails():
     with pytest.raises(spiceout.SpiceOutputError):
         spiceout.noise_terms("onoise_xr1 = 1e-9\n")
+
+
+def test_harmonics_read_from_the_table():
+    # ngspice's output for 10 uA at 200 kHz with 1 % at 400 kHz and 0.3 % at 600 kHz
+    found = spiceout.harmonics((CASES / "ngspice_harmonics.txt").read_text())
+    assert 20 * math.log10(found[2]) == pytest.approx(-40.0, abs=0.01)
+    assert 20 * math.log10(found[3]) == pytest.approx(-50.46, abs=0.01)
+
+
+def test_harmonics_of_the_last_analysis_count():
+    table = (CASES / "ngspice_harmonics.txt").read_text()
+    second = table.replace("0.00999998", "0.0005").replace("0.00299999", "0.02")
+    found = spiceout.harmonics(table + "\n" + second)
+    assert found[2] == pytest.approx(0.0005) and found[3] == pytest.approx(0.02)
+    found = spiceout.harmonics(second + "\n" + table)
+    assert found[2] == pytest.approx(0.00999998) and found[3] == pytest.approx(0.00299999)
+
+
+def test_harmonics_missing_or_cut_fail():
+    with pytest.raises(spiceout.SpiceOutputError):
+        spiceout.harmonics("No. of Data Rows : 12\n")
+    table = (CASES / "ngspice_harmonics.txt").read_text()
+    cut = "\n".join(line for line in table.splitlines() if not line.startswith(" 3 "))
+    with pytest.raises(spiceout.SpiceOutputError):
+        spiceout.harmonics(cut)

@@ -66,7 +66,7 @@ module tb_cal_ctrl;
                 flag($sformatf("output unknown: code %b sa %b sb %b flags %b", code, sa, sb,
                                {vcm_fast, en, smp, arm, cclk, done}));
             if (en && !($onehot(sa) && $onehot(sb))) flag("plate selects not one-hot");
-            if (done && ({arm, cclk, rclk, en, vcm_fast} != '0 || !smp || sa != TAP_MID || sb != TAP_MID))
+            if (done && ({arm, cclk, rclk, en, vcm_fast, smp} != '0 || sa != TAP_MID || sb != TAP_MID))
                 flag("outputs not parked after done");
             if (run && smp) flag("run with the top switches closed");
             if (run && !(sa == TAP_MID && sb == TAP_MID)) flag("run off the shared tap");
