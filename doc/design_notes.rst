@@ -59,21 +59,46 @@ Static runs found a wrong operating point
 Static run finds no operating point in some mismatch samples
    After calibration the AC, noise and THD runs start from a fresh operating point. In six of
    the sixteen mismatch samples (tt sample 3, ss_cold samples 1 and 4, ff_cold samples 2 to 4)
-   gmin stepping, source stepping and the transient fallback all failed; tt sample 3 first reports a singular matrix
-   at the compensation node of the second conveyor. 1 Tohm and 1 Gohm shunts on every node did
-   not help. This is open; node sets taken from the end of the calibration transient are the
-   next thing to try.
+   gmin stepping, source stepping and the transient fallback all failed, and tt sample 3 first
+   reported a singular matrix at the compensation node of the second conveyor. 1 Tohm and
+   1 Gohm shunts on every node did not help. The calibration transient now writes its end
+   state (wrnodev), and the static runs of the calibrate and sensor benches take it as node
+   sets. Their operating point still needs gmin stepping (2,300 iterations, about 13 s plain
+   and 25 s with the node sets at tt), because direct Newton iteration does not converge from
+   it even in 500 iterations, so each static run measures all its codes in one deck.
+
+Top plates left on m1 and m2 after done
+   Done closed the top switches again, so Ca and Cb (8.35 pF each) stayed on the resistor
+   midpoints. A balanced triode's midpoint moves by about v^2/(2 Vov) at twice the signal
+   frequency, and that capacitance turned it into an even-order current (HD2 -42.4 dBc at
+   10 uA, tt). The top switches now stay open after done and two 1/0.45 um NMOS devices on enb
+   park the top plates at vss, so no replica node floats. HD2 is -64.8 dBc at tt and -61.9 dBc
+   at ff_cold (thd bench).
 
 Operating point failed with the replica's nodes floating
    After done the top switches were open and both plates had no tap, so Ca, Cb and the replica
-   halves formed an island with no DC path, and gmin and source stepping failed. After done the
-   controller now leaves the top switches closed and both plates on the shared tap, which the
-   disabled divider holds near 0 V.
+   halves formed an island with no DC path, and gmin and source stepping failed. The controller
+   then left the top switches closed, which put the plates on the midpoints (see above). The
+   park devices now give the island its DC path instead.
 
 Run-window flip-flop powered up set
    With the run clock gated, the flip-flop kept its power-up state until the first decision, so
-   the replica resistor was on through the first sample. The last settle periods now pass the
-   run clock with arm low.
+   the replica resistor was on through the first sample. The first sampling period of the
+   settle time now passes one run-clock pulse with arm low. Four pulses were passed at first,
+   and each further edge cost about 120 time points of the transient.
+
+f0 read 1.5 to 2.4 % high after calibration
+   The replica trips where exp(-T/tau') = k, and the terms it cannot see (Rx at both ends of
+   each resistor, node capacitance, the switches) left f0 high at every corner. k went from
+   6/43 to 10/69, which lowers ln(1/k), and with it the trip's f0, by 1.9 %. The divider's
+   units went from 4 to 6.4 um wide (31 ohm), so dV is unchanged.
+
+Looser step control stopped the calibration transient
+   The transient takes 92,362 iterations at tt. A charge tolerance of 1e-12 C, trapezoidal
+   integration, and reltol 3e-4 with xtrtol 14 and a 20 ns step ceiling each cut the count by
+   30 to 70 %, and each stopped with a timestep too small at some corner, mostly with trouble at
+   vref and once during the supply ramp. The records are under runs/. The transient keeps gear,
+   reltol 1e-4, xtrtol 7 and a 5 ns ceiling until the cause is found.
 
 First decision started from the power-up charge
    One and a half periods of sampling did not recharge Ca and Cb from their power-up state,

@@ -160,6 +160,7 @@ conveyor's redesign and are not built yet.
    * - R19
      - make on a fresh machine exited with status 2 because a row in seconds missed.
      - user-facing
-     - The cost row counts iterations; make runs only the calibrate bench and its rows.
+     - The cost row counts iterations. make runs the calibrate bench through signoff sim,
+       which exits 1 while a row of that bench misses, and cal_iterations misses today.
      - make on a fresh clone.
-     - yes
+     - partly
