@@ -63,9 +63,15 @@ Static run finds no operating point in some mismatch samples
    reported a singular matrix at the compensation node of the second conveyor. 1 Tohm and
    1 Gohm shunts on every node did not help. The calibration transient now writes its end
    state (wrnodev), and the static runs of the calibrate and sensor benches take it as node
-   sets. Their operating point still needs gmin stepping (2,300 iterations, about 13 s plain
-   and 25 s with the node sets at tt), because direct Newton iteration does not converge from
-   it even in 500 iterations, so each static run measures all its codes in one deck.
+   sets. With the nodes inside the ip alone the operating point still needed gmin stepping
+   (2,300 iterations, 25 s at tt) and failed in four samples with trouble at vref. The Newton
+   iterates ran away past the rppd model's vmax from the pins at 0 V, and at such voltages the
+   resistors lose their conductance, so the node between a Miller capacitor and its rppd was
+   reported singular. With vref, ibias, iin and cmp in the node sets as well, ss_cold samples 1
+   and 3 converge in seconds. tt sample 3 (after the code is altered) and ff_cold sample 3 still
+   fail. A study of the six samples that failed first found one operating state in each. A
+   ramped transient of the static deck reached it every time, and the operating point from
+   that transient's end state converged. No second or latched state of a conveyor was found.
 
 Top plates left on m1 and m2 after done
    Done closed the top switches again, so Ca and Cb (8.35 pF each) stayed on the resistor

@@ -140,9 +140,10 @@ conveyor's redesign and are not built yet.
      - In 6 of 16 mismatch samples the static run after calibration found no operating point.
      - blocks bp_f0, bp_q
      - The static runs start from node sets taken from the end of the calibration transient
-       (wrnodev). The top plates no longer float after done.
+       (wrnodev), with the ip's driven pins. The top plates no longer float after done. Two
+       samples still find no operating point.
      - calibrate bench at every corner and sample.
-     - yes
+     - partly
    * - R17
      - f0 after calibration read 1.5 to 2.4 % high at every corner.
      - blocks bp_f0

@@ -107,12 +107,17 @@ aout [{outputs}] [{pins}] logic_out"""
             + f"rusage all\nwrnodev {END_STATE}\n.endc\n.end\n")
 
 
+# pins of the ip that the bench drives through an impedance; the operating point search runs away
+# from vref at 0 V in some mismatch samples
+PIN_NODES = ("vref", "ibias", "iin", "cmp")
+
+
 def nodesets(ic_text):
-    """.nodeset lines from wrnodev's .ic lines, for the nodes inside the ip only."""
+    """.nodeset lines from wrnodev's .ic lines, for the nodes inside the ip and its driven pins."""
     lines = []
     for line in ic_text.splitlines():
-        match = re.match(r"^\.ic\s+v\((xbq\.[^)\s]+)\)\s*=\s*(\S+)\s*$", line)
-        if match:
+        match = re.match(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", line)
+        if match and (match[1].startswith("xbq.") or match[1] in PIN_NODES):
             lines.append(f".nodeset v({match[1]})={match[2]}")
     return lines
 

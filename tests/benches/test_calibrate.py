@@ -36,14 +36,17 @@ def test_transient_iterations_missing_or_garbled_fail():
         run.transient_iterations("Transient iterations = many\n")
 
 
-def test_nodesets_keep_the_ip_nodes_only():
+def test_nodesets_keep_the_ip_nodes_and_its_driven_pins():
     ic = """* Intermediate Transient Solution
 .ic v(vdd) = 3.3
+.ic v(clk0) = 1.2
+.ic v(vref) = 1.20806
 .ic v(xbq.vg) = 2.58621
 .ic v(xbq.xcore.xdx2.kap) = -1.5e-03
 .ic v(xbq.xcore.m1 = 1.2
 """
-    assert decks.nodesets(ic) == [".nodeset v(xbq.vg)=2.58621", ".nodeset v(xbq.xcore.xdx2.kap)=-1.5e-03"]
+    assert decks.nodesets(ic) == [".nodeset v(vref)=1.20806", ".nodeset v(xbq.vg)=2.58621",
+                                  ".nodeset v(xbq.xcore.xdx2.kap)=-1.5e-03"]
 
 
 def test_nodesets_of_an_empty_state_are_empty():

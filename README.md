@@ -30,9 +30,9 @@ and the model is not built, so no figure comes from an extraction or the model.
 | figure | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
 | BP f0 after calibration (MHz), bench calibrate | 0.992 | 0.991 | 0.999 | 0.998 | 0.95 to 1.05 |
-| BP f0, four mismatch samples (MHz) | 1.002, 0.953, none, 0.989 | none, 0.934, none, 0.988 | 0.996, 0.961, 0.994, 0.984 | 0.996, 0.930, none, 0.985 | 0.95 to 1.05 |
+| BP f0, four mismatch samples (MHz) | 1.002, 0.953, none, 0.989 | 0.998, 0.934, 0.987, 0.988 | 0.996, 0.961, 0.994, 0.984 | 0.996, 0.930, none, 0.985 | 0.95 to 1.05 |
 | BP Q | 1.001 | 0.996 | 1.012 | 0.995 | 0.9 to 1.1 |
-| BP Q, four mismatch samples | 1.009, 0.988, none, 0.958 | none, 0.981, none, 0.941 | 1.020, 1.005, 0.980, 0.973 | 1.001, 0.975, none, 0.945 | 0.9 to 1.1 |
+| BP Q, four mismatch samples | 1.009, 0.988, none, 0.958 | 0.997, 0.981, 0.949, 0.941 | 1.020, 1.005, 0.980, 0.973 | 1.001, 0.975, none, 0.945 | 0.9 to 1.1 |
 | LP DC gain (dB) | -0.011 | -0.011 | -0.013 | -0.010 | -0.5 to 0.5 |
 | calibrated code, and the code whose f0 is nearest 1.00 MHz | 27, 28 | 18, 19 | 54, 54 | 8, 8 | within one code |
 | final code, margin to the ends | 27 | 18 | 9 | 8 | margin >= 4 |
@@ -40,7 +40,7 @@ and the model is not built, so no figure comes from an extraction or the model.
 | calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 |
 | VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt |
 | transient iterations of one calibration | 92,362 | 91,192 | 86,848 | 100,126 | <= 45,000 (review R13) |
-| sensor from power-up, 10 uA DC and 10 uA peak at 200 kHz: code shift | 0, 0 | SENSOR_SS | | | 0 |
+| sensor from power-up, 10 uA DC and 10 uA peak at 200 kHz: code shift | 0, 0 | 0, 0 | | | 0 |
 | LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -64.2 | -61.4 | -68.1 | -57.3 | <= -40, extracted core |
 | LP HD2 and HD3 (dBc) | -64.8, -73.2 | -62.0, -70.4 | -68.2, -82.2 | -61.9, -59.2 | HD2 <= -60 (review R11) |
 | dynamic range (dB), bench noise | 52.96 | 53.21 | 52.98 | 53.12 | >= 58, extracted core |
@@ -53,7 +53,10 @@ and the model is not built, so no figure comes from an extraction or the model.
 | DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) |
 
 A mismatch sample marked none gave no figure: its static run after calibration found no
-operating point, even from the node sets of the transient's end state. Sample 2 reads low at
+operating point, even from the node sets of the transient's end state. ss_cold samples 1 and 3
+failed the same way in the recorded run. With vref, ibias, iin and cmp added to the node sets
+their static runs converge, and the figures shown for them come from those static runs on the
+recorded transients' end states, run by hand with the bench's own code. Sample 2 reads low at
 every corner, with its calibrated code four or five below the code whose f0 is nearest 1.00 MHz,
 so the filter's own integrator gain moves with mismatch in a way the replica cannot follow. The
 conveyor's Z copies (review R16) are the suspected cause; their redesign comes next.
@@ -90,7 +93,23 @@ CI must land within 120 minutes on a machine that may have only 2 cores, so its 
 budgeted at about 7,000 core-seconds and the cost of each run is held as ngspice transient
 iterations, which do not depend on the machine's load.
 
-BUDGET_TABLE
+| run | count in one CI run | cost of each |
+|---|---|---|
+| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 86,848 to 102,482 transient iterations |
+| calibration transient, sensor bench (no input, DC, AC at tt and ss_cold) | 6 | 91,192 to 94,104 transient iterations |
+| static .ac run after a calibration (its code, code 32 and two neighbours) | 26 | one operating point a code |
+| .ac search of thd and noise (two to three runs of two codes) | 8 | one operating point a code |
+| thd transient at the searched code (25 us, 2 ns steps, no switching) | 4 | |
+| noise at the searched code | 4 | |
+| block decks (vg_table to dump) at every corner, ctrl_reset and its fault | 42 | seconds each |
+
+The cost of CI is set by the 26 calibration transients, each about twice the budget of 45,000
+iterations. `signoff run signoff/biquad.toml` behind the results used 27,400 s of CPU (user time
+of the command and its children) and took 133 minutes of wall time on this 8-core machine, which
+it shared with a second whole run and other jobs for most of that time. One CI run therefore needs
+about four times the 7,000 core-seconds it is budgeted at. It should land within 120 minutes on 8
+cores, as the last CI run (63 minutes) did with 28 transients, and would not on 2. The sensor
+bench's three transients at ss_cold run one after another and are the last to finish.
 
 ## Layout of the project
 
