@@ -1,6 +1,6 @@
 """Command bench of the whole circuit: calibration from a supply ramp, and static runs at a code.
 
-python3 benches/calibrate.py [calibrate|thd|noise|sensor]
+python3 benches/calibrate.py [calibrate|thd|noise]
 """
 
 import math
@@ -20,6 +20,9 @@ NOISE_GROUPS = {
     "replica": r"xcore\.xrep\.",
     "dac": r"xdac\.",
 }
+# the sensor runs ride on the quiet calibration of the nominal sample, at the corners that
+# the sensor rows name
+SENSOR_CORNERS = ("tt", "ss_cold")
 SENSOR_CASES = {
     "dc": "iin_dc 0 iin dc 10u",
     "ac": "iin_ac 0 iin dc 0 sin(0 10u 200k)",
@@ -49,13 +52,30 @@ def code_from_levels(levels, vddd):
     return code
 
 
+def transient_with_retry(make_deck, folder, name):
+    """The fast deck, and the careful one where it stops on a timestep too small.
+
+    Returns the log, the iterations spent on a stopped first attempt, and 1 if it was retried.
+    The faster step control stops in the supply ramp of some samples; the careful one has run
+    every corner and sample, and both attempts count against the iteration row.
+    """
+    try:
+        return run.ngspice(make_deck(False), folder, name, minutes=60), 0, 0
+    except run.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    spent = run.transient_iterations((Path(folder) / f"{name}.log").read_text(errors="replace"))
+    return run.ngspice(make_deck(True), folder, f"{name}_careful", minutes=90), spent, 1
+
+
 def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
     """One calibration transient: its code, timing, idle current, cost and end state."""
     folder = Path(env["SIGNOFF_DIR"])
     vvp = link_controller(folder)
     (folder / decks.END_STATE).unlink(missing_ok=True)
-    text = run.ngspice(decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd, source=source),
-                       folder, name, minutes=60)
+    text, spent, retried = transient_with_retry(
+        lambda careful: decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd,
+                                        source=source, careful=careful), folder, name)
     found = spiceout.values(text)
     t_cal, idd, vg = spiceout.need(found, "t_cal_us", "idd_ma", "vg_tran_v")
     code = code_from_levels(spiceout.need(found, *(f"bit{index}" for index in range(6))), vddd)
@@ -66,8 +86,8 @@ def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
     if not start:
         raise run.SimulationError(f"{name}: the end state holds no node of the ip")
     (folder / f"{name}.nodeset").write_text("\n".join(start) + "\n")
-    return {"code": code, "t_cal_us": t_cal, "idd_ma": idd, "vg_tran_v": vg,
-            "tran_iterations": run.transient_iterations(text), "start": start}
+    return {"code": code, "t_cal_us": t_cal, "idd_ma": idd, "vg_tran_v": vg, "tran_retried": retried,
+            "tran_iterations": spent + run.transient_iterations(text), "start": start}
 
 
 def measure_ac(env, vdd, vddd, codes, name, start=None):
@@ -104,10 +124,12 @@ def search_code(env, vdd, vddd, start=None, known=None, first=search.FIRST_PAIR)
 
 def measure_thd(env, vdd, vddd, code):
     source = "iin_sine 0 iin dc 0 sin(0 10u 200k)"
+    # three periods of 200 khz: two to settle, the last one analysed by fourier
     analyses = """\
 .control
 set num_threads=1
-tran 2n 25u 0 2n
+option klu
+tran 2n 15u 0 2n
 fourier 200k i(vlp)
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
@@ -148,29 +170,32 @@ def run_calibrate(env, vdd, vddd):
     searched, _ = search_code(env, vdd, vddd, start=result["start"],
                               known={other: figures["f0_mhz"] for other, figures in measured.items()},
                               first=tuple(sorted(first)))
-    figures = {name: result[name] for name in ("code", "t_cal_us", "idd_ma", "vg_tran_v", "tran_iterations")}
+    figures = {name: result[name] for name in ("code", "t_cal_us", "idd_ma", "vg_tran_v", "tran_iterations", "tran_retried")}
     figures.update(measured[code])
     figures["f0_uncal_mhz"] = measured[RESET_CODE]["f0_mhz"]
     figures["code_margin"] = min(code, 63 - code)
     figures["code_searched"] = searched
     figures["code_error"] = code - searched
     figures["code_error_abs"] = abs(code - searched)
+    if env["SIGNOFF_CORNER"] in SENSOR_CORNERS and not env["SIGNOFF_SEED"]:
+        shifts = sensor_shifts(env, vdd, vddd, result)
+        figures["tran_iterations"] = max(figures["tran_iterations"], shifts.pop("tran_iterations"))
+        figures.update(shifts)
     return figures
 
 
-def run_sensor(env, vdd, vddd):
-    """Calibrations with the sensor driving iin from power-up, against one without input."""
-    quiet = calibrate(env, vdd, vddd, name="cal_quiet")
-    figures = {"code_quiet": quiet["code"], "tran_iterations": quiet["tran_iterations"]}
+def sensor_shifts(env, vdd, vddd, quiet):
+    """Calibrations with the sensor driving iin from power-up, against the quiet one."""
+    figures = {}
     codes = {"quiet": quiet["code"]}
     for case, source in SENSOR_CASES.items():
         loaded = calibrate(env, vdd, vddd, name=f"cal_{case}", source=source)
         codes[case] = loaded["code"]
         figures[f"code_{case}"] = loaded["code"]
         figures[f"code_shift_{case}"] = abs(loaded["code"] - quiet["code"])
-        figures["tran_iterations"] = max(figures["tran_iterations"], loaded["tran_iterations"])
+        figures["tran_iterations"] = max(figures.get("tran_iterations", 0), loaded["tran_iterations"])
     distinct = sorted(set(codes.values()))
-    measured = measure_ac(env, vdd, vddd, distinct, "static_ac", start=quiet["start"])
+    measured = measure_ac(env, vdd, vddd, distinct, "static_sensor", start=quiet["start"])
     for case in SENSOR_CASES:
         ratio = measured[codes[case]]["f0_mhz"] / measured[codes["quiet"]]["f0_mhz"]
         figures[f"f0_shift_{case}_pct"] = abs(ratio - 1) * 100
@@ -182,8 +207,6 @@ def main(mode):
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     if mode == "calibrate":
         figures = run_calibrate(env, vdd, vddd)
-    elif mode == "sensor":
-        figures = run_sensor(env, vdd, vddd)
     elif mode in ("thd", "noise"):
         code, found = search_code(env, vdd, vddd)
         figures = {"code": code, "f0_search_mhz": found[code]}

@@ -12,7 +12,7 @@ module ctrl_reset;
     logic       cmp = 1'b0;
     logic [5:0] code;
     logic       vcm_fast, en, smp, arm, cclk, rclk, done;
-    logic [4:0] sa, sb;
+    logic [4:0] tap;
 
     cal_ctrl dut (.*);
 
@@ -29,7 +29,7 @@ module ctrl_reset;
         #1;
         if (checking) begin
             samples++;
-            if ((^{code, vcm_fast, en, smp, sa, sb, arm, cclk, rclk, done}) === 1'bx)
+            if ((^{code, vcm_fast, en, smp, tap, arm, cclk, rclk, done}) === 1'bx)
                 unknown++;
         end
     end

@@ -11,19 +11,15 @@ vsup vdd 0 {vdd}
 
 * controls as the level shifters give them: 2 ns edges through 200 ohm
 vsmp smp0 0 pwl(0 {vdd} {2*tp} {vdd} {2*tp+tr} 0)
-vsa0 sa00 0 pwl(0 {vdd} {2.5*tp} {vdd} {2.5*tp+tr} 0)
-vsa2 sa20 0 pwl(0 0 {2.5*tp} 0 {2.5*tp+tr} {vdd})
-vsb4 sb40 0 pwl(0 {vdd} {2.5*tp} {vdd} {2.5*tp+tr} 0)
-vsb2 sb20 0 pwl(0 0 {2.5*tp} 0 {2.5*tp+tr} {vdd})
+vtap0 tap00 0 pwl(0 {vdd} {2.5*tp} {vdd} {2.5*tp+tr} 0)
+vtap2 tap20 0 pwl(0 0 {2.5*tp} 0 {2.5*tp+tr} {vdd})
 vrun run0 0 pwl(0 0 {3*tp} 0 {3*tp+tr} {vdd} {4*tp} {vdd} {4*tp+tr} 0)
 rsmp smp0 smp 200
-rsa0 sa00 sa0 200
-rsa2 sa20 sa2 200
-rsb4 sb40 sb4 200
-rsb2 sb20 sb2 200
+rtap0 tap00 tap0 200
+rtap2 tap20 tap2 200
 rrun run0 run 200
 vz zero 0 0
-xrep ca cb m1 m2 vg smp sa0 zero sa2 zero zero zero zero sb2 zero sb4 run zero vdd vss replica
+xrep ca cb m1 m2 vg smp tap0 zero tap2 zero zero run zero vdd vss replica
 
 * dc test of r_rep through the tops; opened before the transient
 vfa fa 0 1.205

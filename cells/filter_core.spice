@@ -1,6 +1,6 @@
 * filter_core: two conveyors, the balanced triode resistors, the integrating capacitors, the replica and the input pair
 
-.subckt filter_core iin dump ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb smp sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4
+.subckt filter_core iin dump ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb smp tap0 tap1 tap2 tap3 tap4
 + run hen enb vdd vss
 
 * first integrator: the input node (n1) sums the source, zn1 and zn2
@@ -18,7 +18,7 @@ xr2a xp2 vg m2 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=2
 xr2b m2 vg xn2 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u
 
 * replica, sampling m1 and m2
-xrep ca cb m1 m2 vg smp sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 run enb vdd vss replica
+xrep ca cb m1 m2 vg smp tap0 tap1 tap2 tap3 tap4 run enb vdd vss replica
 
 * input pair: iin goes to the dump follower until done, then to n1
 xsdump iin hen dump vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1 kohm at ss_hot, 3.0 v

@@ -98,13 +98,41 @@ f0 read 1.5 to 2.4 % high after calibration
    each resistor, node capacitance, the switches) left f0 high at every corner. k went from
    6/43 to 10/69, which lowers ln(1/k), and with it the trip's f0, by 1.9 %. The divider's
    units went from 4 to 6.4 um wide (31 ohm), so dV is unchanged.
+   The 138 units of 31 ohm were then replaced by 14 units of 306 ohm (2/2.12 um) at k = 1/7,
+   which raises f0 by 0.7 % against 10/69 and takes 124 resistors out of every whole-circuit
+   run. The calibrated code now equals the searched one at tt (28) and ss_cold (19).
 
 Looser step control stopped the calibration transient
-   The transient takes 92,362 iterations at tt. A charge tolerance of 1e-12 C, trapezoidal
+   The transient took 92,362 iterations at tt. A charge tolerance of 1e-12 C, trapezoidal
    integration, and reltol 3e-4 with xtrtol 14 and a 20 ns step ceiling each cut the count by
    30 to 70 %, and each stopped with a timestep too small at some corner, mostly with trouble at
-   vref and once during the supply ramp. The records are under runs/. The transient keeps gear,
-   reltol 1e-4, xtrtol 7 and a 5 ns ceiling until the cause is found.
+   vref and once during the supply ramp. The records are under runs/.
+
+CI ran past its 120 minutes
+   Twenty-six calibration transients of 87,000 to 102,000 iterations, at about 5 ms an
+   iteration, made CI need about 27,000 s of CPU, which a 2-core machine cannot give in two
+   hours. Load time was 73 % of each run (PSP evaluations, about 4.8 us a device) and matrix
+   factoring 18 % (5,955 equations). Four changes took the cost of one transient from 92,362
+   iterations and 500 s on a quiet core to about 74,000 iterations and 270 s (runs/cal_iterations_4):
+
+   * xtrtol 14 and a 20 ns step ceiling, with reltol left at 1e-4. The code and vg at tt are
+     unchanged to the last printed digit, and ss_hot moved by one code.
+   * KLU in the calibration transient only (the noise bench keeps Sparse, which .noise needs),
+     about 15 % less time for each iteration at the same code.
+   * Plate b's bottom tap is always the mirror image of plate a's, so one select line of five
+     serves both plates: five level shifters (50 PSP devices) and five bridges are gone.
+   * The kick divider's 138 rppd units became 14.
+
+   The sensor runs ride on the calibrate bench's nominal calibration at tt and ss_cold, which
+   saves the sensor bench's own two runs without input, and the THD transient spans three
+   periods of 200 kHz instead of five (the same THD within 0.1 dB at tt and ff_cold).
+
+reltol 3e-4 after the supply ramp
+   Since reltol 3e-4 first failed during the supply ramp, the ramp was run alone at 1e-4 and
+   the calibration continued from its end state at 3e-4. ff_cold then stopped at 14.13 us, at
+   a decision where six level shifters switch together. An option changed between stop and
+   resume has no effect in ngspice 45 (an RC test gave the same time points), so the two
+   phases would need two decks. Not adopted.
 
 First decision started from the power-up charge
    One and a half periods of sampling did not recharge Ca and Cb from their power-up state,

@@ -122,9 +122,12 @@ conveyor's redesign and are not built yet.
      - One calibration transient took 89,000 to 95,000 ngspice transient iterations at tt and
        three times that at ss_cold, so CI would not land on a 2-core machine.
      - blocks every landing
-     - The run clock reaches the analog side once during settling instead of four times. Looser
-       step control was tried three ways and each stopped with a timestep too small at some
-       corner (design notes), so the transient keeps its options.
+     - The run clock reaches the analog side once during settling instead of four times. A 20 ns
+       step ceiling, xtrtol 14 and KLU, one plate select line instead of two and a kick divider
+       of 14 units took a transient from 92,362 to about 74,000 iterations and from 500 s to
+       about 270 s. A transient that stops on a timestep too small (two samples in twenty, in the
+       supply ramp) runs again with the first step control. The sensor runs ride on the
+       calibrate bench's nominal calibration. The row is still missed (design notes).
      - calibrate bench prints tran_iterations (row cal_iterations, 45,000 at most); .ci/run
        prints its wall time and its children's CPU time.
      - yes

@@ -8,15 +8,15 @@ module cal_ctrl (
     output logic       vcm_fast,
     output logic       en,
     output logic       smp,
-    output logic [4:0] sa,
-    output logic [4:0] sb,
+    output logic [4:0] tap,
     output logic       arm,
     output logic       cclk,
     output logic       rclk,
     output logic       done
 );
 
-    // bottom-plate taps, one-hot
+    // bottom-plate tap of plate a, one-hot; plate b always takes the mirror image
+    // (tap i of b closes with select 4 - i), so one select line serves both plates
     localparam logic [4:0] TAP_HIGH   = 5'b00001;  // VB0 + dV
     localparam logic [4:0] TAP_HIGH_K = 5'b00010;  // VB0 + k dV
     localparam logic [4:0] TAP_MID    = 5'b00100;  // VB0
@@ -116,7 +116,7 @@ module cal_ctrl (
         end
     end
 
-    // Timing exception: sa, sb, arm, en, done and the comparator sample are
+    // Timing exception: tap, arm, en, done and the comparator sample are
     // falling-edge registers. The run-window flip-flop takes arm on the rising
     // edge of the shifted clock, so arm changes half a period away from it on
     // both sides. The kick then lands half a period after the top switches
@@ -126,18 +126,15 @@ module cal_ctrl (
     // The plates return to the sample taps on the falling edge after smp
     // closes (t = 0.5, not 0): a plate select cannot change on both edges and
     // stay a plain register, and 1.5 periods of sampling is ample.
-    logic [4:0] sample_a, sample_b, threshold_a, threshold_b;
+    logic [4:0] sample_tap, threshold_tap;
     logic       run_gate;
 
-    assign sample_a    = second_pass ? TAP_LOW     : TAP_HIGH;
-    assign sample_b    = second_pass ? TAP_HIGH    : TAP_LOW;
-    assign threshold_a = second_pass ? TAP_LOW_K   : TAP_HIGH_K;
-    assign threshold_b = second_pass ? TAP_HIGH_K  : TAP_LOW_K;
+    assign sample_tap    = second_pass ? TAP_LOW   : TAP_HIGH;
+    assign threshold_tap = second_pass ? TAP_LOW_K : TAP_HIGH_K;
 
     always_ff @(negedge clk or negedge rst_core_n) begin
         if (!rst_core_n) begin
-            sa       <= TAP_MID;
-            sb       <= TAP_MID;
+            tap      <= TAP_MID;
             arm      <= 1'b0;
             en       <= 1'b1;
             done     <= 1'b0;
@@ -147,9 +144,9 @@ module cal_ctrl (
             case (state)
                 CALIBRATE: begin
                     case (phase)
-                        3'd0, 3'd1: begin sa <= sample_a;    sb <= sample_b;    end
-                        3'd2, 3'd3: begin sa <= TAP_MID;     sb <= TAP_MID;     end
-                        default:    begin sa <= threshold_a; sb <= threshold_b; end
+                        3'd0, 3'd1: tap <= sample_tap;
+                        3'd2, 3'd3: tap <= TAP_MID;
+                        default:    tap <= threshold_tap;
                     endcase
                     arm      <= (phase == 3'd2);
                     run_gate <= (phase == 3'd2) || (phase == 3'd3);
@@ -157,8 +154,7 @@ module cal_ctrl (
                 end
 
                 FINISHED: begin
-                    sa   <= TAP_MID;
-                    sb   <= TAP_MID;
+                    tap  <= TAP_MID;
                     arm  <= 1'b0;
                     en   <= 1'b0;
                     done <= 1'b1;
@@ -170,8 +166,7 @@ module cal_ctrl (
                 // clocks arm = 0 into the run-window flip-flop, which has no reset of its
                 // own; one edge clears it, and every further edge costs simulation time.
                 default: begin
-                    sa  <= (periods >= 5'(FAST_PERIODS)) ? sample_a : TAP_MID;
-                    sb  <= (periods >= 5'(FAST_PERIODS)) ? sample_b : TAP_MID;
+                    tap <= (periods >= 5'(FAST_PERIODS)) ? sample_tap : TAP_MID;
                     arm <= 1'b0;
                     run_gate <= (periods == 5'(FAST_PERIODS));
                 end

@@ -4,7 +4,7 @@
 // The bridge lists in the deck name the most significant bit first.
 module cal_ctrl_cosim (
     input  logic [2:0]  din,
-    output logic [22:0] dout
+    output logic [17:0] dout
 );
 
     cal_ctrl ctrl (
@@ -15,12 +15,11 @@ module cal_ctrl_cosim (
         .vcm_fast (dout[6]),
         .en       (dout[7]),
         .smp      (dout[8]),
-        .sa       (dout[13:9]),
-        .sb       (dout[18:14]),
-        .arm      (dout[19]),
-        .cclk     (dout[20]),
-        .done     (dout[21]),
-        .rclk     (dout[22])
+        .tap      (dout[13:9]),
+        .arm      (dout[14]),
+        .cclk     (dout[15]),
+        .done     (dout[16]),
+        .rclk     (dout[17])
     );
 
 endmodule

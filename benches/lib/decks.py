@@ -17,7 +17,7 @@ AFTER_DONE = 1.5e-6  # idle window after done for the supply current
 
 END_STATE = "end_state.ic"
 
-CONTROLS = ["rclk", "done", "cclk", "arm", "sb4", "sb3", "sb2", "sb1", "sb0", "sa4", "sa3", "sa2", "sa1", "sa0",
+CONTROLS = ["rclk", "done", "cclk", "arm", "tap4", "tap3", "tap2", "tap1", "tap0",
             "smp", "en", "vcm_fast", "c5", "c4", "c3", "c2", "c1", "c0"]
 
 
@@ -63,12 +63,16 @@ vhp ihp 0 0
 {controls}
 
 xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
-+ sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 arm cclk cmp vdd vddd vss biquad
++ tap0 tap1 tap2 tap3 tap4 arm cclk cmp vdd vddd vss biquad
 """
 
 
-def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None):
-    """Calibration from a supply ramp and reset, the controller running in Icarus through d_cosim."""
+def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None, careful=False):
+    """Calibration from a supply ramp and reset, the controller running in Icarus through d_cosim.
+
+    careful: the step control of every run before the cost was cut (Sparse, xtrtol 7, 5 ns), for a
+    second try where the faster one stops on a timestep too small.
+    """
     stop = stop or RESET_RELEASE + 24e-6 + AFTER_DONE
     half = vddd / 2
     supply = f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})\nvlog vddd 0 pwl(0 0 {RAMP} {vddd})"
@@ -98,12 +102,14 @@ aout [{outputs}] [{pins}] logic_out"""
 .meas tran vg_tran_v find v(xbq.vg) at={stop - 20e-9:.5g}
 .meas tran vcm_tran_v find v(xbq.vcm) at={stop - 20e-9:.5g}
 """
-    # XSPICE lowers trtol to 1 for the whole circuit; xtrtol restores the analog default, which halves
-    # the time points spent on each level-shifter edge. Looser step control (chgtol 1e-12, trap,
-    # reltol 3e-4 with xtrtol 14) stopped on a timestep too small at some corner.
+    # XSPICE lowers trtol to 1 for the whole circuit; xtrtol 14 (twice the analog default) and a
+    # 20 ns ceiling keep the code and vg of 7 and 5 ns with a quarter fewer iterations. reltol 3e-4
+    # stops on a timestep too small at ff_cold, in the supply ramp and again mid-calibration.
+    # KLU factors this matrix faster than Sparse; .noise needs Sparse, so only this deck uses it.
+    step = "set xtrtol=7\ntran 1n {stop:.4g} 0 5n" if careful else "set xtrtol=14\noption klu\ntran 1n {stop:.4g} 0 20n"
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures
-            + f".control\nset num_threads=1\nset xtrtol=7\ntran 1n {stop:.4g} 0 5n\n"
+            + ".control\nset num_threads=1\n" + step.format(stop=stop) + "\n"
             + f"rusage all\nwrnodev {END_STATE}\n.endc\n.end\n")
 
 
@@ -130,7 +136,7 @@ def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", an
     supply = f"vsup vdd 0 {vdd}\nvlog vddd 0 {vddd}"
     clock = ""
     levels = {name: 0.0 for name in CONTROLS}
-    levels.update({"sa2": vddd, "sb2": vddd})
+    levels.update({"tap2": vddd})
     levels.update({f"c{bit}": vddd * (code >> bit & 1) for bit in range(6)})
     controls = "* controls as done leaves them, code as logic levels\n" + "\n".join(
         f"vc_{name} {name} 0 {levels[name]}" for name in CONTROLS if name != "done")

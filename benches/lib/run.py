@@ -17,11 +17,13 @@ class SimulationError(RuntimeError):
 
 def environment():
     """What signoff gives a command bench; a missing entry stops the bench."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
+    # an empty seed is the nominal run, a number a mismatch sample
+    missing += [] if "SIGNOFF_SEED" in os.environ else ["SIGNOFF_SEED"]
     if missing:
         raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
+    return {name: os.environ[name] for name in names + ["SIGNOFF_SEED"]}
 
 
 def ngspice(deck_text, folder, name, minutes=10):

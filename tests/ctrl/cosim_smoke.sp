@@ -15,19 +15,19 @@ vcmp cmp 0 0
 
 ain [cmp rst_n clk] [cmp_d rst_n_d clk_d] logic_in
 
-* vectors are listed most significant bit first: din[2:0], dout[22:0]
+* vectors are listed most significant bit first: din[2:0], dout[17:0]
 actrl [cmp_d rst_n_d clk_d]
-+ [rclk_d done_d cclk_d arm_d sb4_d sb3_d sb2_d sb1_d sb0_d sa4_d sa3_d sa2_d sa1_d sa0_d
++ [rclk_d done_d cclk_d arm_d tap4_d tap3_d tap2_d tap1_d tap0_d
 +  smp_d en_d vcm_fast_d code5_d code4_d code3_d code2_d code1_d code0_d] ctrl
 
-aout [rclk_d done_d cclk_d arm_d sb4_d sb3_d sb2_d sb1_d sb0_d sa4_d sa3_d sa2_d sa1_d sa0_d
+aout [rclk_d done_d cclk_d arm_d tap4_d tap3_d tap2_d tap1_d tap0_d
 +     smp_d en_d vcm_fast_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+    [rclk done cclk arm sb4 sb3 sb2 sb1 sb0 sa4 sa3 sa2 sa1 sa0
++    [rclk done cclk arm tap4 tap3 tap2 tap1 tap0
 +     smp en vcm_fast code5 code4 code3 code2 code1 code0] logic_out
 
-* code and the sa select as numbers; a reversed bit order shows as code 1 in reset
+* code and the tap select as numbers; a reversed bit order shows as code 1 in reset
 bcode code 0 v=(v(code5)*32+v(code4)*16+v(code3)*8+v(code2)*4+v(code1)*2+v(code0))/1.2
-bsa sa_index 0 v=(v(sa1)+2*v(sa2)+3*v(sa3)+4*v(sa4))/1.2
+btap tap_index 0 v=(v(tap1)+2*v(tap2)+3*v(tap3)+4*v(tap4))/1.2
 
 .control
 set num_threads=1
@@ -35,7 +35,7 @@ tran 1n 27u
 meas tran code_settle find v(code) at=5u
 meas tran vcm_fast_low_us when v(vcm_fast)=0.6 fall=1
 meas tran smp_first_us when v(smp)=0.6 rise=1
-meas tran sa_sample find v(sa_index) at=6.5u
+meas tran tap_sample find v(tap_index) at=6.5u
 meas tran code_max max v(code) from=1u to=27u
 meas tran code_min min v(code) from=20u to=27u
 meas tran done_us when v(done)=0.6 rise=1
@@ -47,7 +47,7 @@ let done_us = done_us * 1e6
 let en_low_us = en_low_us * 1e6
 print vcm_fast_low_us smp_first_us done_us en_low_us
 * with cmp low, pass one climbs to 63, pass two falls to 1, and the mean is 32
-let smoke_failures = (abs(code_settle - 32) gt 0.01) + (abs(sa_sample) gt 0.01)
+let smoke_failures = (abs(code_settle - 32) gt 0.01) + (abs(tap_sample) gt 0.01)
 + + (abs(code_max - 63) gt 0.01) + (abs(code_min - 1) gt 0.01)
 + + (abs(code_final - 32) gt 0.01) + (done_us gt 26) + (abs(en_low_us - done_us) gt 0.2)
 print smoke_failures

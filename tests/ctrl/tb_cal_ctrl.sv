@@ -18,7 +18,7 @@ module tb_cal_ctrl;
     logic       cmp = 1'b0;
     logic [5:0] code;
     logic       vcm_fast, en, smp, arm, cclk, rclk, done;
-    logic [4:0] sa, sb;
+    logic [4:0] tap;
 
     cal_ctrl dut (.*);
 
@@ -30,9 +30,9 @@ module tb_cal_ctrl;
     real skew      = SKEW;
 
     always @(posedge cclk) begin
-        if (sa == TAP_HIGH_K && sb == TAP_LOW_K)
+        if (tap == TAP_HIGH_K)
             cmp <= !(code < true_code + skew + offset);
-        else if (sa == TAP_LOW_K && sb == TAP_HIGH_K)
+        else if (tap == TAP_LOW_K)
             cmp <= (code < true_code + skew - offset);
         else
             cmp <= 1'bx;
@@ -50,7 +50,7 @@ module tb_cal_ctrl;
 
     // Icarus 13 gives $isunknown of a concatenation wrongly, so reduce instead
     function automatic bit has_unknown();
-        return (^{code, vcm_fast, en, smp, sa, sb, arm, cclk, rclk, done}) === 1'bx;
+        return (^{code, vcm_fast, en, smp, tap, arm, cclk, rclk, done}) === 1'bx;
     endfunction
 
     task automatic flag(input string what);
@@ -63,13 +63,13 @@ module tb_cal_ctrl;
         #1;
         if (monitor_on) begin
             if (has_unknown())
-                flag($sformatf("output unknown: code %b sa %b sb %b flags %b", code, sa, sb,
+                flag($sformatf("output unknown: code %b tap %b flags %b", code, tap,
                                {vcm_fast, en, smp, arm, cclk, done}));
-            if (en && !($onehot(sa) && $onehot(sb))) flag("plate selects not one-hot");
-            if (done && ({arm, cclk, rclk, en, vcm_fast, smp} != '0 || sa != TAP_MID || sb != TAP_MID))
+            if (en && !$onehot(tap)) flag("plate select not one-hot");
+            if (done && ({arm, cclk, rclk, en, vcm_fast, smp} != '0 || tap != TAP_MID))
                 flag("outputs not parked after done");
             if (run && smp) flag("run with the top switches closed");
-            if (run && !(sa == TAP_MID && sb == TAP_MID)) flag("run off the shared tap");
+            if (run && tap != TAP_MID) flag("run off the shared tap");
             if (cclk && (smp || run)) flag("compare while sampling or running");
         end
     end
@@ -219,7 +219,7 @@ module tb_cal_ctrl;
         #1;
         check_bool("mid reset clears",
                    code == 6'd32 && !done && en && vcm_fast && !smp && !arm && !cclk
-                   && sa == TAP_MID && sb == TAP_MID);
+                   && tap == TAP_MID);
         #(PERIOD);
         rst_n = 1'b1;
         begin
