@@ -103,6 +103,31 @@ def measure_ac(env, vdd, vddd, codes, name, start=None):
     return result
 
 
+def ramped_start(env, vdd, vddd, code=RESET_CODE):
+    """Node sets from the static deck's own supply ramp, for runs with no calibration before them.
+
+    A plain operating point of the static deck fails at some corners (tt among them); a short
+    transient from a supply ramp reaches the circuit's one state without it.
+    """
+    folder = Path(env["SIGNOFF_DIR"])
+    state = folder / "ramp_state.ic"
+    state.unlink(missing_ok=True)
+    analyses = f"""\
+.control
+set num_threads=1
+tran 1n {decks.RAMP + 4e-6:.4g} 0 5n
+wrnodev {state.name}
+.endc"""
+    run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code, analyses=analyses,
+                             ramp=True), folder, "static_ramp", minutes=20)
+    if not state.exists():
+        raise run.SimulationError("static_ramp: ngspice wrote no end state")
+    start = decks.nodesets(state.read_text())
+    if not start:
+        raise run.SimulationError("static_ramp: the end state holds no node of the ip")
+    return start
+
+
 def search_code(env, vdd, vddd, start=None, known=None, first=search.FIRST_PAIR):
     """The code whose f0 is nearest 1.00 MHz at this corner, by a short .ac search.
 
@@ -122,18 +147,18 @@ def search_code(env, vdd, vddd, start=None, known=None, first=search.FIRST_PAIR)
     return search.nearest_code(measure, first=first)
 
 
-def measure_thd(env, vdd, vddd, code):
+def measure_thd(env, vdd, vddd, code, start=None):
     source = "iin_sine 0 iin dc 0 sin(0 10u 200k)"
     # three periods of 200 khz: two to settle, the last one analysed by fourier
     analyses = """\
 .control
 set num_threads=1
-option klu
 tran 2n 15u 0 2n
 fourier 200k i(vlp)
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    source=source, analyses=analyses), env["SIGNOFF_DIR"], "static_thd", minutes=40)
+                                    source=source, analyses=analyses, start=start),
+                       env["SIGNOFF_DIR"], "static_thd", minutes=40)
     thd = spiceout.thd_percent(text)
     harmonics = spiceout.harmonics(text)
     return {"thd_db": 20 * math.log10(thd / 100),
@@ -141,7 +166,7 @@ fourier 200k i(vlp)
             "hd3_db": 20 * math.log10(harmonics[3])}
 
 
-def measure_noise(env, vdd, vddd, code):
+def measure_noise(env, vdd, vddd, code, start=None):
     analyses = """\
 hlp nlp 0 vlp 1
 .control
@@ -151,7 +176,7 @@ setplot noise2
 print all
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    analyses=analyses), env["SIGNOFF_DIR"], "static_noise", minutes=8)
+                                    analyses=analyses, start=start), env["SIGNOFF_DIR"], "static_noise", minutes=8)
     groups = spiceout.group_noise(spiceout.noise_terms(text), NOISE_GROUPS)
     figures = {"dr_db": 20 * math.log10(10e-6 / math.sqrt(2) / groups["total"]),
                "noise_total_na": groups["total"] * 1e9}
@@ -208,9 +233,11 @@ def main(mode):
     if mode == "calibrate":
         figures = run_calibrate(env, vdd, vddd)
     elif mode in ("thd", "noise"):
-        code, found = search_code(env, vdd, vddd)
+        start = ramped_start(env, vdd, vddd)
+        code, found = search_code(env, vdd, vddd, start=start)
         figures = {"code": code, "f0_search_mhz": found[code]}
-        figures.update(measure_thd(env, vdd, vddd, code) if mode == "thd" else measure_noise(env, vdd, vddd, code))
+        figures.update(measure_thd(env, vdd, vddd, code, start) if mode == "thd" else
+                       measure_noise(env, vdd, vddd, code, start))
     else:
         raise SystemExit(f"unknown mode {mode}")
     for name, value in figures.items():

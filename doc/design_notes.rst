@@ -117,15 +117,28 @@ CI ran past its 120 minutes
 
    * xtrtol 14 and a 20 ns step ceiling, with reltol left at 1e-4. The code and vg at tt are
      unchanged to the last printed digit, and ss_hot moved by one code.
-   * KLU in the calibration transient only (the noise bench keeps Sparse, which .noise needs),
-     about 15 % less time for each iteration at the same code.
+   * KLU in the calibration transient only (the static runs keep Sparse, which .noise and
+     .nodeset need), about 15 % less time for each iteration at the same code.
    * Plate b's bottom tap is always the mirror image of plate a's, so one select line of five
      serves both plates: five level shifters (50 PSP devices) and five bridges are gone.
    * The kick divider's 138 rppd units became 14.
 
+   With these options the supply ramp of two mismatch samples in twenty (ss_cold sample 2 at
+   1.01 us, ff_cold sample 4 at 0.47 us) stopped on a timestep too small, and the same decks, run
+   again, passed that point, so the failure sits on a knife edge that small numerical
+   differences between runs decide. A transient that stops that way now runs again with the first
+   step control (Sparse, xtrtol 7, 5 ns), which every corner and sample has passed, and both
+   attempts count in tran_iterations; tran_retried says which runs needed it.
+
    The sensor runs ride on the calibrate bench's nominal calibration at tt and ss_cold, which
    saves the sensor bench's own two runs without input, and the THD transient spans three
    periods of 200 kHz instead of five (the same THD within 0.1 dB at tt and ff_cold).
+
+Operating point of the thd and noise benches failed at tt
+   With one select line and the 14-unit divider, the .ac search's first operating point (no
+   calibration before it) failed at tt in the thd and noise benches, after gmin and source
+   stepping. Both benches now run the static deck from a 2 us supply ramp to 6 us and take its
+   end state as node sets, which a study of the failed mismatch samples had found to converge.
 
 reltol 3e-4 after the supply ramp
    Since reltol 3e-4 first failed during the supply ramp, the ramp was run alone at 1e-4 and

@@ -105,7 +105,8 @@ aout [{outputs}] [{pins}] logic_out"""
     # XSPICE lowers trtol to 1 for the whole circuit; xtrtol 14 (twice the analog default) and a
     # 20 ns ceiling keep the code and vg of 7 and 5 ns with a quarter fewer iterations. reltol 3e-4
     # stops on a timestep too small at ff_cold, in the supply ramp and again mid-calibration.
-    # KLU factors this matrix faster than Sparse; .noise needs Sparse, so only this deck uses it.
+    # KLU factors this matrix faster than Sparse; .noise and .nodeset need Sparse, so only this deck
+    # uses it.
     step = "set xtrtol=7\ntran 1n {stop:.4g} 0 5n" if careful else "set xtrtol=14\noption klu\ntran 1n {stop:.4g} 0 20n"
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures
@@ -128,12 +129,15 @@ def nodesets(ic_text):
     return lines
 
 
-def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses="", start=None):
+def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses="", start=None, ramp=False):
     """The circuit after done: the code as static logic levels, every other control where done leaves it.
 
     start: .nodeset lines for the operating point, such as the end of the calibration transient.
+    ramp: vdd, vddd and the bias current rise from zero as in the calibration transient.
     """
     supply = f"vsup vdd 0 {vdd}\nvlog vddd 0 {vddd}"
+    if ramp:
+        supply = f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})\nvlog vddd 0 pwl(0 0 {RAMP} {vddd})"
     clock = ""
     levels = {name: 0.0 for name in CONTROLS}
     levels.update({"tap2": vddd})
@@ -141,8 +145,9 @@ def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", an
     controls = "* controls as done leaves them, code as logic levels\n" + "\n".join(
         f"vc_{name} {name} 0 {levels[name]}" for name in CONTROLS if name != "done")
     guess = ("* operating point from the end of the calibration transient\n" + "\n".join(start) + "\n") if start else ""
+    bias = f"pwl(0 0 {RAMP} 10u)" if ramp else "dc 10u"
     return (f"static run at code {code}\n{common(header, netlist)}"
-            + circuit(source, supply, clock, controls, bias="dc 10u") + guess + analyses + "\n.end\n")
+            + circuit(source, supply, clock, controls, bias=bias) + guess + analyses + "\n.end\n")
 
 
 def code_levels(vddd, code):

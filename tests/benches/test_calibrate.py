@@ -140,3 +140,11 @@ def test_a_stopped_run_without_its_count_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "ngspice", fake_ngspice([("garbled\n", "Timestep too small"), ("", None)], calls))
     with pytest.raises(spiceout.SpiceOutputError):
         calibrate.transient_with_retry(lambda careful: "deck", tmp_path, "cal")
+
+
+def test_ramped_static_deck_raises_the_supplies_from_zero():
+    plain = decks.static("h.spice", "n.spice", 3.0, 1.08, 32)
+    ramped = decks.static("h.spice", "n.spice", 3.0, 1.08, 32, ramp=True)
+    assert "vsup vdd 0 3.0\n" in plain and "ibias vdd ibias dc 10u" in plain
+    assert "vsup vdd 0 pwl(0 0 2e-06 3.0)" in ramped and "vlog vddd 0 pwl(0 0 2e-06 1.08)" in ramped
+    assert "ibias vdd ibias pwl(0 0 2e-06 10u)" in ramped
