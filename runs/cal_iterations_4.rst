@@ -17,7 +17,11 @@ Result
    27 and vg 2.576704 V as before; 65,735 at ss_hot with code 53 (54 before); 75,333 at ff_cold
    with code 8 as before. With KLU as well: 73,462 at tt in 310 s against 357 s with Sparse,
    both while six runs shared the machine, at the same code and vg. After the device changes,
-   see the table below. The row (45,000) is still missed.
+   in the clean-clone CI run on commit 3d7d50f: 73,769 at tt, 74,717 at ss_cold, 68,127 at
+   ss_hot and 77,632 at ff_cold without mismatch, 67,898 to 85,855 over the samples' first
+   attempts, with codes 28, 19, 55 and 9. ss_cold sample 2 and ff_cold sample 4 stopped in the
+   supply ramp and took 95,797 and 104,825 with the careful second run. The row (45,000) is
+   still missed.
 
    reltol 3e-4 from the start stopped with a timestep too small at ss_cold (0.74 us) and
    ff_cold (0.47 us), during the supply ramp, with and without 5 pF on vref, and with a 1 Gohm

@@ -22,30 +22,30 @@ follower of vref, so the filter rests while the replica samples it.
 
 ## Results
 
-Figures from `signoff run signoff/biquad.toml` on commit 337adea (the run recorded in the budget
-below), each at the named corner without mismatch unless a sample is named. All are simulated on
-the schematic: SPICE netlists with junction areas and estimated wire loads. No layout exists yet
-and the model is not built, so no figure comes from an extraction or the model.
+Figures from the clean-clone `.ci/run` on commit 3d7d50f (its `signoff run`, the run recorded in
+the budget below), each at the named corner without mismatch unless a sample is named. All are
+simulated on the schematic: SPICE netlists with junction areas and estimated wire loads. No layout
+exists yet and the model is not built, so no figure comes from an extraction or the model.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| BP f0 after calibration (MHz), bench calibrate | 0.992 | 0.991 | 0.999 | 0.998 | 0.95 to 1.05 |
-| BP f0, four mismatch samples (MHz) | 1.002, 0.953, none, 0.989 | 0.998, 0.934, 0.987, 0.988 | 0.996, 0.961, 0.994, 0.984 | 0.996, 0.930, none, 0.985 | 0.95 to 1.05 |
-| BP Q | 1.001 | 0.996 | 1.012 | 0.995 | 0.9 to 1.1 |
-| BP Q, four mismatch samples | 1.009, 0.988, none, 0.958 | 0.997, 0.981, 0.949, 0.941 | 1.020, 1.005, 0.980, 0.973 | 1.001, 0.975, none, 0.945 | 0.9 to 1.1 |
-| LP DC gain (dB) | -0.011 | -0.011 | -0.013 | -0.010 | -0.5 to 0.5 |
-| calibrated code, and the code whose f0 is nearest 1.00 MHz | 27, 28 | 18, 19 | 54, 54 | 8, 8 | within one code |
-| final code, margin to the ends | 27 | 18 | 9 | 8 | margin >= 4 |
+| BP f0 after calibration (MHz), bench calibrate | 1.004 | 1.006 | 1.008 | 1.014 | 0.95 to 1.05 |
+| BP f0, four mismatch samples (MHz) | 1.013, 0.965, none, 0.997 | 1.008, 0.960, none, 0.997 | 1.012, 0.978, 1.003, 1.000 | 1.010, 0.946, none, none | 0.95 to 1.05 |
+| BP Q | 1.001 | 0.996 | 1.013 | 0.995 | 0.9 to 1.1 |
+| BP Q, four mismatch samples | 1.010, 0.988, none, 0.959 | 0.998, 0.982, none, 0.942 | 1.021, 1.006, 0.980, 0.974 | 1.002, 0.975, none, none | 0.9 to 1.1 |
+| LP DC gain (dB) | -0.010 | -0.011 | -0.013 | -0.010 | -0.5 to 0.5 |
+| calibrated code, and the code whose f0 is nearest 1.00 MHz | 28, 28 | 19, 19 | 55, 54 | 9, 8 | within one code |
+| final code, margin to the ends | 28 | 19 | 8 | 9 | margin >= 4 |
 | BP f0 at the reset code 32 (MHz) | 1.052 | 1.200 | 0.806 | 1.396 | reported |
 | calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 |
 | VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt |
-| transient iterations of one calibration | 92,362 | 91,192 | 86,848 | 100,126 | <= 45,000 (review R13) |
+| transient iterations of one calibration | 73,769 | 74,717 | 68,127 | 77,632 | <= 45,000 (review R13) |
 | sensor from power-up, 10 uA DC and 10 uA peak at 200 kHz: code shift | 0, 0 | 0, 0 | | | 0 |
 | LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -64.2 | -61.4 | -68.1 | -57.3 | <= -40, extracted core |
-| LP HD2 and HD3 (dBc) | -64.8, -73.2 | -62.0, -70.4 | -68.2, -82.2 | -61.9, -59.2 | HD2 <= -60 (review R11) |
+| LP HD2 and HD3 (dBc) | -64.8, -73.2 | -62.0, -70.5 | -68.2, -82.2 | -61.8, -59.2 | HD2 <= -60 (review R11) |
 | dynamic range (dB), bench noise | 52.96 | 53.21 | 52.98 | 53.12 | >= 58, extracted core |
-| dump follower drive (uA), bench dump | 20.6 | 20.5 | 20.6 | 20.7 | >= 15 |
-| vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.8 | 73.8 | >= 60 |
+| dump follower drive (uA), bench dump | 20.6 | 20.5 | 20.5 | 20.7 | >= 15 |
+| vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.9 | 73.8 | >= 60 |
 | X overshoot, 10 mV Y step (%), bench dxcc_step | 13.3 | 5.4 | 7.1 | 21.0 | <= 10 |
 | DXCCII Rx at 1 MHz (ohm), bench dxcc_char | 116 | 99.7 | 172 | 74 | <= 100 (plan) |
 | DXCCII input noise at 1 MHz (nV/rtHz) | 11.0 | 8.9 | 13.1 | 8.7 | <= 10 (plan) |
@@ -53,19 +53,19 @@ and the model is not built, so no figure comes from an extraction or the model.
 | DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) |
 
 A mismatch sample marked none gave no figure: its static run after calibration found no
-operating point, even from the node sets of the transient's end state. ss_cold samples 1 and 3
-failed the same way in the recorded run. With vref, ibias, iin and cmp added to the node sets
-their static runs converge, and the figures shown for them come from those static runs on the
-recorded transients' end states, run by hand with the bench's own code. Sample 2 reads low at
-every corner, with its calibrated code four or five below the code whose f0 is nearest 1.00 MHz,
+operating point, even from the node sets of the transient's end state. Sample 2 reads low at
+every corner, with its calibrated code three or four below the code whose f0 is nearest 1.00 MHz,
 so the filter's own integrator gain moves with mismatch in a way the replica cannot follow. The
-conveyor's Z copies (review R16) are the suspected cause; their redesign comes next.
+conveyor's Z copies (review R16) are the suspected cause; their redesign comes next. The
+calibration transients of ss_cold sample 2 and ff_cold sample 4 stopped in the supply ramp and
+ran again with the careful step control (95,797 and 104,825 iterations in all).
 The LP noise splits as 11 nA from each conveyor, 1.7 to 2.3 nA from the resistors and 0.7 to
 0.8 nA from vcm.
 
 The calibrated code is measured by the transient; f0, Q and the LP gain by a static .ac run at that
 code, which starts from the transient's end state. The thd and noise benches do not calibrate:
-each finds the code whose BP f0 is nearest 1.00 MHz by a short .ac search and measures there. The
+each finds the code whose BP f0 is nearest 1.00 MHz by a short .ac search and measures there,
+starting from the end state of a short supply ramp of the static deck. The
 THD and dynamic-range rows count only on the extracted core, which is not drawn yet, so both stay
 open whatever the schematic gives. Rows still open stand in `signoff/pending` with their reasons.
 
@@ -96,21 +96,22 @@ iterations, which do not depend on the machine's load.
 
 | run | count in one CI run | cost of each |
 |---|---|---|
-| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 86,848 to 102,482 transient iterations |
-| calibration transient, sensor bench (no input, DC, AC at tt and ss_cold) | 6 | 91,192 to 94,104 transient iterations |
-| static .ac run after a calibration (its code, code 32 and two neighbours) | 26 | one operating point a code |
+| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 67,898 to 85,855 transient iterations; 95,797 and 104,825 where the careful second run was needed |
+| calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | 73,460 to 74,453 transient iterations |
+| static .ac run after a calibration (its code, code 32 and two neighbours) | 24 | one operating point a code |
+| supply ramp of the static deck before the search of thd and noise (6 us, no switching) | 8 | |
 | .ac search of thd and noise (two to three runs of two codes) | 8 | one operating point a code |
-| thd transient at the searched code (25 us, 2 ns steps, no switching) | 4 | |
+| thd transient at the searched code (15 us, 2 ns steps, no switching) | 4 | |
 | noise at the searched code | 4 | |
 | block decks (vg_table to dump) at every corner, ctrl_reset and its fault | 42 | seconds each |
 
-The cost of CI is set by the 26 calibration transients, each about twice the budget of 45,000
-iterations. `signoff run signoff/biquad.toml` behind the results used 27,400 s of CPU (user time
-of the command and its children) and took 133 minutes of wall time on this 8-core machine, which
-it shared with a second whole run and other jobs for most of that time. One CI run therefore needs
-about four times the 7,000 core-seconds it is budgeted at. It should land within 120 minutes on 8
-cores, as the last CI run (63 minutes) did with 28 transients, and would not on 2. The sensor
-bench's three transients at ss_cold run one after another and are the last to finish.
+The cost of CI is set by the 24 calibration transients, each still above the budget of 45,000
+iterations. The clean-clone `.ci/run` behind the results printed a wall time of 2,146 s and
+12,508 s of CPU for its children on this 8-core machine, with every core busy for most of the run.
+The calibration transients took 8,510 s of that CPU (ngspice's own analysis time). On 2 cores whose
+speed matches these under full load, the same work needs about 6,300 s of wall time, inside the
+7,200 s that CI allows but with little margin; cutting the iterations further is still needed. The previous run needed
+27,400 s of CPU and did not land on 2 cores.
 
 ## Layout of the project
 
