@@ -113,7 +113,8 @@ CI ran past its 120 minutes
    iteration, made CI need about 27,000 s of CPU, which a 2-core machine cannot give in two
    hours. Load time was 73 % of each run (PSP evaluations, about 4.8 us a device) and matrix
    factoring 18 % (5,955 equations). Four changes took the cost of one transient from 92,362
-   iterations and 500 s on a quiet core to about 74,000 iterations and 270 s (runs/cal_iterations_4):
+   iterations and 500 s on a quiet core to about 74,000 iterations and 280 to 320 s with eight runs
+   sharing the machine (runs/cal_iterations_4):
 
    * xtrtol 14 and a 20 ns step ceiling, with reltol left at 1e-4. The code and vg at tt are
      unchanged to the last printed digit, and ss_hot moved by one code.

@@ -125,7 +125,7 @@ conveyor's redesign and are not built yet.
      - The run clock reaches the analog side once during settling instead of four times. A 20 ns
        step ceiling, xtrtol 14 and KLU, one plate select line instead of two and a kick divider
        of 14 units took a transient from 92,362 to about 74,000 iterations and from 500 s to
-       about 270 s. A transient that stops on a timestep too small (two samples in twenty, in the
+       280 to 320 s. A transient that stops on a timestep too small (two samples in twenty, in the
        supply ramp) runs again with the first step control. The sensor runs ride on the
        calibrate bench's nominal calibration. The row is still missed (design notes).
      - calibrate bench prints tran_iterations (row cal_iterations, 45,000 at most); .ci/run
