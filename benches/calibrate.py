@@ -59,13 +59,14 @@ def transient_with_retry(make_deck, folder, name):
     The faster step control stops in the supply ramp of some samples; the careful one has run
     every corner and sample, and both attempts count against the iteration row.
     """
+    # the transient starts from zero supply, where the pseudo-transient's point is the trivial one
     try:
-        return run.ngspice(make_deck(False), folder, name, minutes=60), 0, 0
+        return run.ngspice(make_deck(False), folder, name, minutes=60, pseudo_op=True), 0, 0
     except run.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
     spent = run.transient_iterations((Path(folder) / f"{name}.log").read_text(errors="replace"))
-    return run.ngspice(make_deck(True), folder, f"{name}_careful", minutes=90), spent, 1
+    return run.ngspice(make_deck(True), folder, f"{name}_careful", minutes=90, pseudo_op=True), spent, 1
 
 
 def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
@@ -87,27 +88,41 @@ def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
         raise run.SimulationError(f"{name}: the end state holds no node of the ip")
     (folder / f"{name}.nodeset").write_text("\n".join(start) + "\n")
     return {"code": code, "t_cal_us": t_cal, "idd_ma": idd, "vg_tran_v": vg, "tran_retried": retried,
-            "tran_iterations": spent + run.transient_iterations(text), "start": start}
+            "tran_iterations": spent + run.transient_iterations(text), "start": (start, code)}
+
+
+def start_at(start, code, vddd):
+    """Node sets for a static run at code, from start = (node sets, the code they were taken at)."""
+    if start is None:
+        return None
+    lines, taken_at = start
+    return decks.nodesets_at_code(lines, taken_at, code, vddd)
 
 
 def measure_ac(env, vdd, vddd, codes, name, start=None):
-    """f0, Q and LP gain at each code, from one static run: {code: {"f0_mhz": ..., ...}}."""
-    text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, codes[0],
-                                    analyses=decks.ac_analyses(vddd, codes), start=start),
-                       env["SIGNOFF_DIR"], name, minutes=10)
-    found = spiceout.values(text)
+    """f0, Q and LP gain at each code, one static run a code: {code: {"f0_mhz": ..., ...}}.
+
+    Each run takes the node sets moved to its own code. An alter of the code inside one run kept
+    the first code's node sets, and its operating point failed in four mismatch samples.
+    """
     result = {}
     for code in codes:
+        text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
+                                        analyses=decks.ac_analyses(vddd, [code]), start=start_at(start, code, vddd)),
+                           env["SIGNOFF_DIR"], f"{name}_{code}", minutes=10)
         names = [f"{figure}_{code}" for figure in ("f0_mhz", "q", "lp_gain_db")]
-        result[code] = dict(zip(("f0_mhz", "q", "lp_gain_db"), spiceout.need(found, *names)))
+        result[code] = dict(zip(("f0_mhz", "q", "lp_gain_db"), spiceout.need(spiceout.values(text), *names)))
     return result
 
 
 def ramped_start(env, vdd, vddd, code=RESET_CODE):
     """Node sets from the static deck's own supply ramp, for runs with no calibration before them.
 
-    A plain operating point of the static deck fails at some corners (tt among them); a short
-    transient from a supply ramp reaches the circuit's one state without it.
+    A plain operating point of the static deck fails at some corners (tt among them), and so does
+    one from node sets with vcm unsettled; a short transient from a supply ramp, with vcm_fast
+    high until the reset's release, settles at this code's state. It starts from zero supply
+    (uic), which skips an operating point at zero supply that fails at the cold corners and ends
+    in ngspice's pseudo-transient. Returns (node sets, code).
     """
     folder = Path(env["SIGNOFF_DIR"])
     state = folder / "ramp_state.ic"
@@ -115,17 +130,17 @@ def ramped_start(env, vdd, vddd, code=RESET_CODE):
     analyses = f"""\
 .control
 set num_threads=1
-tran 1n {decks.RAMP + 4e-6:.4g} 0 5n
+tran 1n {decks.RESET_RELEASE + 1e-6:.4g} 0 5n uic
 wrnodev {state.name}
 .endc"""
     run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code, analyses=analyses,
-                             ramp=True), folder, "static_ramp", minutes=20)
+                             ramp=True), folder, f"static_ramp_{code}", minutes=20)
     if not state.exists():
         raise run.SimulationError("static_ramp: ngspice wrote no end state")
     start = decks.nodesets(state.read_text())
     if not start:
         raise run.SimulationError("static_ramp: the end state holds no node of the ip")
-    return start
+    return start, code
 
 
 def search_code(env, vdd, vddd, start=None, known=None, first=search.FIRST_PAIR):
@@ -157,7 +172,7 @@ tran 2n 15u 0 2n
 fourier 200k i(vlp)
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    source=source, analyses=analyses, start=start),
+                                    source=source, analyses=analyses, start=start_at(start, code, vddd)),
                        env["SIGNOFF_DIR"], "static_thd", minutes=40)
     thd = spiceout.thd_percent(text)
     harmonics = spiceout.harmonics(text)
@@ -176,7 +191,8 @@ setplot noise2
 print all
 .endc"""
     text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                    analyses=analyses, start=start), env["SIGNOFF_DIR"], "static_noise", minutes=8)
+                                    analyses=analyses, start=start_at(start, code, vddd)),
+                       env["SIGNOFF_DIR"], "static_noise", minutes=8)
     groups = spiceout.group_noise(spiceout.noise_terms(text), NOISE_GROUPS)
     figures = {"dr_db": 20 * math.log10(10e-6 / math.sqrt(2) / groups["total"]),
                "noise_total_na": groups["total"] * 1e9}
@@ -187,7 +203,8 @@ print all
 def run_calibrate(env, vdd, vddd):
     result = calibrate(env, vdd, vddd)
     code = result["code"]
-    # the search starts from the calibrated code's neighbours, measured in the same static run
+    # the search starts from the calibrated code's neighbours; every static run starts from the
+    # transient's end state, moved to its code
     neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= 63]
     codes = [code, RESET_CODE] + [other for other in neighbours if other != RESET_CODE]
     measured = measure_ac(env, vdd, vddd, codes, "static_ac", start=result["start"])

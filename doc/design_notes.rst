@@ -73,6 +73,60 @@ Static run finds no operating point in some mismatch samples
    ramped transient of the static deck reached it every time, and the operating point from
    that transient's end state converged. No second or latched state of a conveyor was found.
 
+Operating point at another code than the node sets
+   In the CI run on 3d7d50f the four samples without figures (tt, ss_cold and ff_cold sample 3,
+   ff_cold sample 4) failed at the reset code, 32, not at the calibrated one. ngspice's error
+   lines reach the log ahead of the buffered figures, so they seemed to belong to the first
+   code. The static run altered the code from the calibrated one to 32 and kept the node sets
+   of the transient's end state. A later run also failed at the calibrated code's neighbours
+   (ff_cold sample 3, codes 8 and 10 from 9). Runs of these samples by hand (folders copied
+   from those runs, ngspice 45, one thread each):
+
+   * a run of its own at code 32 with the same node sets failed after gmin stepping, source
+     stepping and the pseudo-transient (150 to 160 s each), and so did one at code 8;
+   * stepping the code one at a time from the calibrated one, with an operating point at each,
+     failed at some of the steps and at code 32 itself (tt sample 3, ff_cold sample 4);
+   * node sets from the static deck's supply ramp at code 32, ended at 4 us with vcm 55 mV
+     above its settled value (its 500 kohm and 20 pF take 10 us), failed at tt and ss_cold
+     sample 3 and converged at both ff_cold samples; with vcm_fast high until 3 us, as the
+     controller holds it in reset, all four converged;
+   * with 1 Tohm shunts on every node tt sample 3 "converged" by the pseudo-transient to a
+     point with vcm at 0.91 V and read f0 2.06 MHz: a transient of a few microseconds is not
+     a settled operating point.
+
+   Cause: each code bit reaches the DAC through a level shifter, which is a cross-coupled latch,
+   and a select buffer. The node sets held every latch and select line of a changed bit at the
+   old code's levels, so the solver had to flip a regenerative latch against them. Fix: a
+   static run at another code takes the node sets with each changed bit's latch nodes, shifter
+   outputs and select lines swapped with their complements and its input inverter at the other
+   rail (decks.nodesets_at_code), and each code has a run of its own, since an alter keeps the
+   first code's node sets. All ten failed cases (codes 32, 27 and 29 of tt sample 3; 32, 18 and
+   20 of ss_cold sample 3; 32 of ff_cold sample 3; 32, 8 and 10 of ff_cold sample 4) then
+   converged in 4 to 5 s with no gmin stepping, and code 32 read 1.047, 1.193, 1.391 and 1.369 MHz,
+   as from the settled ramps. A static run whose operating point comes from the pseudo-transient
+   now fails (run.ngspice). The ramp that gives the thd and noise benches their node sets now
+   holds vcm_fast high until 3 us, starts from zero supply with uic (the operating point at zero
+   supply that it skips had failed at the cold corners) and ends at 4 us instead of 6.
+
+   One state: the failures above are the solver's, from node sets on the wrong side of a latch or
+   with vcm unsettled. From node sets with the class-AB output gates of both conveyors (kap, kbp
+   at vdd; kan, kbn at 0 V, every output device off) and the rest from the settled ramp, tt sample
+   3 and ff_cold sample 4 at code 32 converged to the same state and f0 as from the ramp (1.0466
+   and 1.3689 MHz). With the conveyors' bias lines (vbn, vbn2, vbnc, vabn, xabn at 0 V; vbpc,
+   vabp, xabp at vdd) and vg at 0 V as well, ff_cold sample 4 again reached the same state; tt
+   sample 3 found no operating point at all. No second or zero-current state of the conveyors was
+   found. The failed runs leave no node voltages (ngspice prints nan), so what the solver held at
+   xdx2.kap when it reported that node singular (ff_cold sample 4, true gmin stepping) is not
+   known; the singular node in every other failure was an rppd's internal node past the model's
+   vmax.
+
+Run-window flip-flop and comparator latch in the static runs
+   With no clock the run window's flip-flop and the comparator's output latch keep either
+   state. The ramp of the static deck powered both up set (run high), where done leaves run low.
+   The replica is off the midpoints and its plates parked at vss, so neither touches the filter,
+   but the static state was not the one done leaves. The ramped static deck now gives the run
+   clock one pulse after the ramp, which clocks arm (low) in, as the controller does.
+
 Top plates left on m1 and m2 after done
    Done closed the top switches again, so Ca and Cb (8.35 pF each) stayed on the resistor
    midpoints. A balanced triode's midpoint moves by about v^2/(2 Vov) at twice the signal

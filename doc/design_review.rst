@@ -143,10 +143,15 @@ conveyor's redesign and are not built yet.
      - In 6 of 16 mismatch samples the static run after calibration found no operating point.
      - blocks bp_f0, bp_q
      - The static runs start from node sets taken from the end of the calibration transient
-       (wrnodev), with the ip's driven pins. The top plates no longer float after done. Two
-       samples still find no operating point.
-     - calibrate bench at every corner and sample.
-     - partly
+       (wrnodev), with the ip's driven pins, moved to each run's code: the level-shifter
+       latches and select lines of every changed bit are swapped with their complements, since
+       node sets that hold a latch on the old side failed in four samples. Each code has a run
+       of its own. An operating point that ngspice found by its pseudo-transient fails the run.
+       The top plates no longer float after done. Starts with every class-AB output device off
+       returned to the same state; no second state was found (design notes).
+     - calibrate bench at every corner and sample; unit tests of the node sets' move to another
+       code and of the pseudo-transient rule.
+     - yes
    * - R17
      - f0 after calibration read 1.5 to 2.4 % high at every corner.
      - blocks bp_f0

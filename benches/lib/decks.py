@@ -129,11 +129,43 @@ def nodesets(ic_text):
     return lines
 
 
+def nodesets_at_code(lines, old, new, vddd):
+    """Node sets for the static deck at code new, from node sets taken at code old.
+
+    Each code bit reaches the DAC through a level shifter (a cross-coupled latch) and a select
+    buffer. Node sets that hold a latch on the old side make the operating point flip it
+    against them, which failed in four mismatch samples; so each changed bit's logic nodes
+    trade places with their complements, and its input inverter's output moves to the other
+    rail of vddd. The other nodes keep their values.
+    """
+    values = {}
+    for line in lines:
+        match = re.match(r"^\.nodeset\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise ValueError(f"not a node set: {line!r}")
+        values[match[1]] = match[2]
+    for bit in range(6):
+        if (old >> bit & 1) == (new >> bit & 1):
+            continue
+        pairs = [(f"xbq.xlc{bit}.x", f"xbq.xlc{bit}.xb"), (f"xbq.hc{bit}", f"xbq.hc{bit}b"),
+                 (f"xbq.xdac.b{bit}b", f"xbq.xdac.b{bit}d")]
+        inverter = f"xbq.xlc{bit}.ab"
+        missing = [name for pair in pairs for name in pair if name not in values]
+        missing += [] if inverter in values else [inverter]
+        if missing:
+            raise ValueError(f"node sets lack the logic nodes of bit {bit}: {', '.join(missing)}")
+        for one, other in pairs:
+            values[one], values[other] = values[other], values[one]
+        values[inverter] = f"{vddd - float(values[inverter]):.6g}"
+    return [f".nodeset v({name})={value}" for name, value in values.items()]
+
+
 def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses="", start=None, ramp=False):
     """The circuit after done: the code as static logic levels, every other control where done leaves it.
 
     start: .nodeset lines for the operating point, such as the end of the calibration transient.
-    ramp: vdd, vddd and the bias current rise from zero as in the calibration transient.
+    ramp: vdd, vddd and the bias current rise from zero as in the calibration transient, and vcm_fast
+    is high until the reset's release; every other control stands where done leaves it.
     """
     supply = f"vsup vdd 0 {vdd}\nvlog vddd 0 {vddd}"
     if ramp:
@@ -142,6 +174,13 @@ def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", an
     levels = {name: 0.0 for name in CONTROLS}
     levels.update({"tap2": vddd})
     levels.update({f"c{bit}": vddd * (code >> bit & 1) for bit in range(6)})
+    if ramp:
+        # vcm_fast high until the reset's release, as the controller holds it: vcm's own 500 kohm
+        # and 20 pf take 10 us, and an operating point from an unsettled vcm does not converge
+        levels["vcm_fast"] = f"pwl(0 0 {RAMP:.4g} {vddd} {RESET_RELEASE:.4g} {vddd} {RESET_RELEASE + 2e-9:.6g} 0)"
+        # one run-clock pulse after the ramp clocks arm (low) into the run window, which powers
+        # up set, so that run is low as done leaves it
+        levels["rclk"] = f"pulse(0 {vddd} {RAMP + 0.5e-6:.4g} 2n 2n 123n 1)"
     controls = "* controls as done leaves them, code as logic levels\n" + "\n".join(
         f"vc_{name} {name} 0 {levels[name]}" for name in CONTROLS if name != "done")
     guess = ("* operating point from the end of the calibration transient\n" + "\n".join(start) + "\n") if start else ""

@@ -26,8 +26,17 @@ def environment():
     return {name: os.environ[name] for name in names + ["SIGNOFF_SEED"]}
 
 
-def ngspice(deck_text, folder, name, minutes=10):
-    """Write and run one deck in folder; return its log. Any error in the log fails the run."""
+# ngspice falls back to a pseudo-transient when gmin and source stepping fail; its end is not a
+# settled operating point (vcm alone takes 10 us), and an .ac on it read f0 twice too high
+PSEUDO_OP = re.compile(r"^\s*Note: Transient op started", re.M)
+
+
+def ngspice(deck_text, folder, name, minutes=10, pseudo_op=False):
+    """Write and run one deck in folder; return its log. Any error in the log fails the run.
+
+    pseudo_op: take an operating point that ngspice found by its pseudo-transient. Only a
+    transient from zero supply may, where that point is the trivial one at t = 0.
+    """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -42,6 +51,8 @@ def ngspice(deck_text, folder, name, minutes=10):
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
+    if not pseudo_op and PSEUDO_OP.search(text):
+        bad.insert(0, "the operating point came from the pseudo-transient, which is not settled")
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()[:160]}; see {log}")
     return text

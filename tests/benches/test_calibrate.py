@@ -99,7 +99,8 @@ def test_careful_transient_keeps_the_first_step_control():
 
 def fake_ngspice(outcomes, calls):
     """run.ngspice that writes each log and raises or returns in the given order."""
-    def ngspice(deck, folder, name, minutes=10):
+    def ngspice(deck, folder, name, minutes=10, pseudo_op=False):
+        assert pseudo_op, "a calibration transient starts from zero supply and may take the pseudo-transient"
         calls.append((deck, name))
         log, error = outcomes[len(calls) - 1]
         (Path(folder) / f"{name}.log").write_text(log)
@@ -148,3 +149,87 @@ def test_ramped_static_deck_raises_the_supplies_from_zero():
     assert "vsup vdd 0 3.0\n" in plain and "ibias vdd ibias dc 10u" in plain
     assert "vsup vdd 0 pwl(0 0 2e-06 3.0)" in ramped and "vlog vddd 0 pwl(0 0 2e-06 1.08)" in ramped
     assert "ibias vdd ibias pwl(0 0 2e-06 10u)" in ramped
+    assert "vc_vcm_fast vcm_fast 0 0.0\n" in plain
+    assert "vc_vcm_fast vcm_fast 0 pwl(0 0 2e-06 1.08 3e-06 1.08 3.002e-06 0)\n" in ramped
+    assert "vc_rclk rclk 0 0.0\n" in plain and "vc_rclk rclk 0 pulse(0 1.08 2.5e-06 2n 2n 123n 1)\n" in ramped
+
+
+def test_a_pseudo_transient_operating_point_fails_a_static_run(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho Note: Transient op started\n.endc\n.end\n"
+    with pytest.raises(run.SimulationError, match="pseudo-transient"):
+        run.ngspice(deck, tmp_path, "strict", minutes=1)
+    assert "Transient op started" in run.ngspice(deck, tmp_path, "loose", minutes=1, pseudo_op=True)
+
+
+def fake_static(measured_runs):
+    """measure_ac that records its codes and start; f0 rises 2 % a code from 1.00 MHz at 28."""
+    def measure_ac(env, vdd, vddd, codes, name, start=None):
+        measured_runs.append((tuple(codes), name, start))
+        return {code: {"f0_mhz": 1.02 ** (code - 28), "q": 1.0, "lp_gain_db": 0.0} for code in codes}
+    return measure_ac
+
+
+@pytest.mark.parametrize("code, codes", [(28, (28, 32, 27, 29)), (31, (31, 32, 30)), (33, (33, 32, 34)),
+                                         (0, (0, 32, 1))])
+def test_static_runs_start_from_the_transient_at_the_calibrated_code(monkeypatch, code, codes):
+    runs = []
+    monkeypatch.setattr(calibrate, "measure_ac", fake_static(runs))
+    monkeypatch.setattr(calibrate, "calibrate", lambda env, vdd, vddd: {
+        "code": code, "t_cal_us": 23.0, "idd_ma": 0.5, "vg_tran_v": 2.0, "tran_iterations": 70000,
+        "tran_retried": 0, "start": (["transient end"], code)})
+    figures = calibrate.run_calibrate({"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_SEED": "3"}, 3.3, 1.2)
+    assert runs[0] == (codes, "static_ac", (["transient end"], code))
+    assert all(start == (["transient end"], code) for _, _, start in runs)
+    assert figures["f0_uncal_mhz"] == pytest.approx(1.02 ** 4)
+    assert figures["code_searched"] == 28 and figures["code_error"] == code - 28
+
+
+# node sets of the code path at code 9 (bits 0 and 3 set), vdd 3.6 v and vddd 1.32 v, with two
+# nodes that no bit owns
+CODE_9 = [".nodeset v(xbq.vg)=2.43"]
+for _bit in range(6):
+    _high = 9 >> _bit & 1
+    CODE_9 += [f".nodeset v(xbq.xlc{_bit}.ab)={0 if _high else 1.32}",
+               f".nodeset v(xbq.xlc{_bit}.x)={3.6 if _high else 0}", f".nodeset v(xbq.xlc{_bit}.xb)={0 if _high else 3.6}",
+               f".nodeset v(xbq.hc{_bit})={3.6 if _high else 0}", f".nodeset v(xbq.hc{_bit}b)={0 if _high else 3.6}",
+               f".nodeset v(xbq.xdac.b{_bit}b)={0 if _high else 3.6}", f".nodeset v(xbq.xdac.b{_bit}d)={3.6 if _high else 0}"]
+CODE_9 += [".nodeset v(xbq.xdac.xm0.c0)=2.4049"]
+
+
+def node_values(lines):
+    return {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+
+
+def test_node_sets_move_to_another_code():
+    moved = node_values(decks.nodesets_at_code(CODE_9, 9, 12, 1.32))
+    # 9 -> 12 clears bit 0, sets bit 2 and keeps bit 3 set and bit 1 low
+    assert moved["xbq.xlc0.x"] == 0 and moved["xbq.xlc0.xb"] == 3.6 and moved["xbq.xlc0.ab"] == pytest.approx(1.32)
+    assert moved["xbq.hc3"] == 3.6 and moved["xbq.hc3b"] == 0 and moved["xbq.xdac.b3d"] == 3.6
+    assert moved["xbq.hc2"] == 3.6 and moved["xbq.xdac.b2b"] == 0 and moved["xbq.xlc2.ab"] == pytest.approx(0)
+    assert moved["xbq.hc1"] == 0 and moved["xbq.xlc1.ab"] == 1.32
+    assert moved["xbq.vg"] == 2.43 and moved["xbq.xdac.xm0.c0"] == 2.4049
+
+
+def test_node_sets_at_their_own_code_are_unchanged_and_moves_undo():
+    assert node_values(decks.nodesets_at_code(CODE_9, 9, 9, 1.32)) == node_values(CODE_9)
+    there = decks.nodesets_at_code(CODE_9, 9, 54, 1.32)
+    assert node_values(decks.nodesets_at_code(there, 54, 9, 1.32)) == pytest.approx(node_values(CODE_9))
+    assert node_values(there) != node_values(CODE_9)
+
+
+def test_node_sets_without_a_changed_bits_nodes_fail():
+    lacking = [line for line in CODE_9 if "xlc3.xb" not in line]
+    assert decks.nodesets_at_code(lacking, 9, 11, 1.32)  # bit 3 unchanged: its nodes are not needed
+    with pytest.raises(ValueError, match="bit 3"):
+        decks.nodesets_at_code(lacking, 9, 1, 1.32)
+
+
+def test_garbled_node_set_fails():
+    with pytest.raises(ValueError, match="not a node set"):
+        decks.nodesets_at_code(CODE_9 + [".nodeset v(xbq.vg) 2.43"], 9, 8, 1.32)
+
+
+def test_a_start_is_moved_to_the_code_of_its_run():
+    assert calibrate.start_at(None, 8, 1.32) is None
+    moved = node_values(calibrate.start_at((CODE_9, 9), 8, 1.32))
+    assert moved["xbq.xlc0.x"] == 0 and moved["xbq.xlc3.x"] == 3.6

@@ -63,9 +63,11 @@ The LP noise splits as 11 nA from each conveyor, 1.7 to 2.3 nA from the resistor
 0.8 nA from vcm.
 
 The calibrated code is measured by the transient; f0, Q and the LP gain by a static .ac run at that
-code, which starts from the transient's end state. The thd and noise benches do not calibrate:
-each finds the code whose BP f0 is nearest 1.00 MHz by a short .ac search and measures there,
-starting from the end state of a short supply ramp of the static deck. The
+code. Each static run has one code and starts from node sets of the transient's end state, with
+the level-shifter latches and select lines of every bit that differs from the calibrated code
+moved to the run's code. The thd and noise benches do not calibrate: each finds the code whose BP
+f0 is nearest 1.00 MHz by a short .ac search and measures there, starting in the same way from
+the end state of a short supply ramp of the static deck. The
 THD and dynamic-range rows count only on the extracted core, which is not drawn yet, so both stay
 open whatever the schematic gives. Rows still open stand in `signoff/pending` with their reasons.
 
@@ -98,8 +100,8 @@ iterations, which do not depend on the machine's load.
 |---|---|---|
 | calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 67,898 to 85,855 transient iterations; 95,797 and 104,825 where the careful second run was needed |
 | calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | 73,460 to 74,453 transient iterations |
-| static .ac run after a calibration (its code, code 32 and two neighbours) | 24 | one operating point a code |
-| supply ramp of the static deck before the search of thd and noise (6 us, no switching) | 8 | |
+| static .ac runs after a calibration, one a code (its code, code 32 and two neighbours) | 24 | one operating point each |
+| supply ramp of the static deck before the search of thd and noise (4 us, one run-clock edge) | 8 | |
 | .ac search of thd and noise (two to three runs of two codes) | 8 | one operating point a code |
 | thd transient at the searched code (15 us, 2 ns steps, no switching) | 4 | |
 | noise at the searched code | 4 | |
