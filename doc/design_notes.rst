@@ -107,6 +107,8 @@ Operating point at another code than the node sets
    now fails (run.ngspice). The ramp that gives the thd and noise benches their node sets now
    holds vcm_fast high until 3 us, starts from zero supply with uic (the operating point at zero
    supply that it skips had failed at the cold corners) and ends at 4 us instead of 6.
+   In the clean-clone CI run on 4a853bd every calibrate run at every corner and sample gave its
+   figures; its 80 static runs took 3 to 7 s each, none with gmin stepping.
 
    One state: the failures above are the solver's, from node sets on the wrong side of a latch or
    with vcm unsettled. From node sets with the class-AB output gates of both conveyors (kap, kbp

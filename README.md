@@ -22,7 +22,7 @@ follower of vref, so the filter rests while the replica samples it.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` on commit 3d7d50f (its `signoff run`, the run recorded in
+Figures from the clean-clone `.ci/run` on commit 4a853bd (its `signoff run`, the run recorded in
 the budget below), each at the named corner without mismatch unless a sample is named. All are
 simulated on the schematic: SPICE netlists with junction areas and estimated wire loads. No layout
 exists yet and the model is not built, so no figure comes from an extraction or the model.
@@ -30,9 +30,9 @@ exists yet and the model is not built, so no figure comes from an extraction or 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
 | BP f0 after calibration (MHz), bench calibrate | 1.004 | 1.006 | 1.008 | 1.014 | 0.95 to 1.05 |
-| BP f0, four mismatch samples (MHz) | 1.013, 0.965, none, 0.997 | 1.008, 0.960, none, 0.997 | 1.012, 0.978, 1.003, 1.000 | 1.010, 0.946, none, none | 0.95 to 1.05 |
+| BP f0, four mismatch samples (MHz) | 1.013, 0.965, 0.998, 0.997 | 1.008, 0.960, 0.998, 0.997 | 1.012, 0.978, 1.003, 1.000 | 1.010, 0.946, 1.006, 0.993 | 0.95 to 1.05 |
 | BP Q | 1.001 | 0.996 | 1.013 | 0.995 | 0.9 to 1.1 |
-| BP Q, four mismatch samples | 1.010, 0.988, none, 0.959 | 0.998, 0.982, none, 0.942 | 1.021, 1.006, 0.980, 0.974 | 1.002, 0.975, none, none | 0.9 to 1.1 |
+| BP Q, four mismatch samples | 1.010, 0.988, 0.963, 0.959 | 0.998, 0.982, 0.949, 0.942 | 1.021, 1.006, 0.980, 0.974 | 1.002, 0.975, 0.947, 0.945 | 0.9 to 1.1 |
 | LP DC gain (dB) | -0.010 | -0.011 | -0.013 | -0.010 | -0.5 to 0.5 |
 | calibrated code, and the code whose f0 is nearest 1.00 MHz | 28, 28 | 19, 19 | 55, 54 | 9, 8 | within one code |
 | final code, margin to the ends | 28 | 19 | 8 | 9 | margin >= 4 |
@@ -52,9 +52,7 @@ exists yet and the model is not built, so no figure comes from an extraction or 
 | run window minus T (ns), bench runwin | 0.058 | 0.090 | 0.109 | 0.029 | <= 0.75 (plan) |
 | DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) |
 
-A mismatch sample marked none gave no figure: its static run after calibration found no
-operating point, even from the node sets of the transient's end state. Sample 2 reads low at
-every corner, with its calibrated code three or four below the code whose f0 is nearest 1.00 MHz,
+Every mismatch sample gives its figures. Sample 2 reads low at every corner, with its calibrated code three or four below the code whose f0 is nearest 1.00 MHz,
 so the filter's own integrator gain moves with mismatch in a way the replica cannot follow. The
 conveyor's Z copies (review R16) are the suspected cause; their redesign comes next. The
 calibration transients of ss_cold sample 2 and ff_cold sample 4 stopped in the supply ramp and
@@ -108,12 +106,14 @@ iterations, which do not depend on the machine's load.
 | block decks (vg_table to dump) at every corner, ctrl_reset and its fault | 42 | seconds each |
 
 The cost of CI is set by the 24 calibration transients, each still above the budget of 45,000
-iterations. The clean-clone `.ci/run` behind the results printed a wall time of 2,146 s and
-12,508 s of CPU for its children on this 8-core machine, with every core busy for most of the run.
-The calibration transients took 8,510 s of that CPU (ngspice's own analysis time). On 2 cores whose
-speed matches these under full load, the same work needs about 6,300 s of wall time, inside the
-7,200 s that CI allows but with little margin; cutting the iterations further is still needed. The previous run needed
-27,400 s of CPU and did not land on 2 cores.
+iterations. The clean-clone `.ci/run` behind the results printed a wall time of 1,905 s and
+10,176 s of CPU for its children on this 8-core machine, with every core busy for most of the run.
+The calibration transients took 8,189 s of that CPU (ngspice's own analysis time, the two
+stopped first attempts included). On 2 cores whose speed matches these under full load, the same
+work needs about 5,100 s of wall time, inside the 7,200 s that CI allows; cutting the iterations
+further is still needed. The run before it (3d7d50f) needed 12,508 s of CPU, most of the
+difference being static runs whose operating point failed slowly (see the design notes), and the
+one before that 27,400 s, which did not land on 2 cores.
 
 ## Layout of the project
 
