@@ -25,32 +25,33 @@ follower of vref, so the filter rests while the replica samples it.
 Figures from the clean-clone `.ci/run` on commit 4a853bd (its `signoff run`, the run recorded in
 the budget below), each at the named corner without mismatch unless a sample is named. All are
 simulated on the schematic: SPICE netlists with junction areas and estimated wire loads. No layout
-exists yet and the model is not built, so no figure comes from an extraction or the model.
+exists yet and the model is not built, so no figure comes from an extraction or the model. The
+clean-clone run on f6ef9d4 (README and notes only since) printed every figure the same.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|
-| BP f0 after calibration (MHz), bench calibrate | 1.004 | 1.006 | 1.008 | 1.014 | 0.95 to 1.05 |
-| BP f0, four mismatch samples (MHz) | 1.013, 0.965, 0.998, 0.997 | 1.008, 0.960, 0.998, 0.997 | 1.012, 0.978, 1.003, 1.000 | 1.010, 0.946, 1.006, 0.993 | 0.95 to 1.05 |
-| BP Q | 1.001 | 0.996 | 1.013 | 0.995 | 0.9 to 1.1 |
-| BP Q, four mismatch samples | 1.010, 0.988, 0.963, 0.959 | 0.998, 0.982, 0.949, 0.942 | 1.021, 1.006, 0.980, 0.974 | 1.002, 0.975, 0.947, 0.945 | 0.9 to 1.1 |
-| LP DC gain (dB) | -0.010 | -0.011 | -0.013 | -0.010 | -0.5 to 0.5 |
-| calibrated code, and the code whose f0 is nearest 1.00 MHz | 28, 28 | 19, 19 | 55, 54 | 9, 8 | within one code |
-| final code, margin to the ends | 28 | 19 | 8 | 9 | margin >= 4 |
-| BP f0 at the reset code 32 (MHz) | 1.052 | 1.200 | 0.806 | 1.396 | reported |
-| calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 |
-| VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt |
-| transient iterations of one calibration | 73,769 | 74,717 | 68,127 | 77,632 | <= 45,000 (review R13) |
-| sensor from power-up, 10 uA DC and 10 uA peak at 200 kHz: code shift | 0, 0 | 0, 0 | | | 0 |
-| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -64.2 | -61.4 | -68.1 | -57.3 | <= -40, extracted core |
-| LP HD2 and HD3 (dBc) | -64.8, -73.2 | -62.0, -70.5 | -68.2, -82.2 | -61.8, -59.2 | HD2 <= -60 (review R11) |
-| dynamic range (dB), bench noise | 52.96 | 53.21 | 52.98 | 53.12 | >= 58, extracted core |
-| dump follower drive (uA), bench dump | 20.6 | 20.5 | 20.5 | 20.7 | >= 15 |
-| vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.9 | 73.8 | >= 60 |
-| X overshoot, 10 mV Y step (%), bench dxcc_step | 13.3 | 5.4 | 7.1 | 21.0 | <= 10 |
-| DXCCII Rx at 1 MHz (ohm), bench dxcc_char | 116 | 99.7 | 172 | 74 | <= 100 (plan) |
-| DXCCII input noise at 1 MHz (nV/rtHz) | 11.0 | 8.9 | 13.1 | 8.7 | <= 10 (plan) |
-| run window minus T (ns), bench runwin | 0.058 | 0.090 | 0.109 | 0.029 | <= 0.75 (plan) |
-| DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) |
+| figure | tt | ss_cold | ss_hot | ff_cold | limit | source |
+|---|---|---|---|---|---|---|
+| BP f0 after calibration (MHz), bench calibrate | 1.004 | 1.006 | 1.008 | 1.014 | 0.95 to 1.05 | calibrate, schematic, CI 4a853bd |
+| BP f0, four mismatch samples (MHz) | 1.013, 0.965, 0.998, 0.997 | 1.008, 0.960, 0.998, 0.997 | 1.012, 0.978, 1.003, 1.000 | 1.010, 0.946, 1.006, 0.993 | 0.95 to 1.05 | calibrate, schematic, CI 4a853bd |
+| BP Q | 1.001 | 0.996 | 1.013 | 0.995 | 0.9 to 1.1 | calibrate, schematic, CI 4a853bd |
+| BP Q, four mismatch samples | 1.010, 0.988, 0.963, 0.959 | 0.998, 0.982, 0.949, 0.942 | 1.021, 1.006, 0.980, 0.974 | 1.002, 0.975, 0.947, 0.945 | 0.9 to 1.1 | calibrate, schematic, CI 4a853bd |
+| LP DC gain (dB) | -0.010 | -0.011 | -0.013 | -0.010 | -0.5 to 0.5 | calibrate, schematic, CI 4a853bd |
+| calibrated code, and the code whose f0 is nearest 1.00 MHz | 28, 28 | 19, 19 | 55, 54 | 9, 8 | within one code | calibrate, schematic, CI 4a853bd |
+| final code, margin to the ends | 28 | 19 | 8 | 9 | margin >= 4 | calibrate, schematic, CI 4a853bd |
+| BP f0 at the reset code 32 (MHz) | 1.052 | 1.200 | 0.806 | 1.396 | reported | calibrate, schematic, CI 4a853bd |
+| calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 | calibrate, schematic, CI 4a853bd |
+| VDD current after calibration (mA) | 0.486 | | | | <= 0.8 at tt | calibrate, schematic, CI 4a853bd |
+| transient iterations of one calibration | 73,769 | 74,717 | 68,127 | 77,632 | <= 45,000 (review R13) | calibrate, schematic, CI 4a853bd |
+| sensor from power-up, 10 uA DC and 10 uA peak at 200 kHz: code shift | 0, 0 | 0, 0 | | | 0 | calibrate, schematic, CI 4a853bd |
+| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -64.2 | -61.4 | -68.1 | -57.3 | <= -40, extracted core | thd, schematic, CI 4a853bd |
+| LP HD2 and HD3 (dBc) | -64.8, -73.2 | -62.0, -70.5 | -68.2, -82.2 | -61.8, -59.2 | HD2 <= -60 (review R11) | thd, schematic, CI 4a853bd |
+| dynamic range (dB), bench noise | 52.96 | 53.21 | 52.98 | 53.12 | >= 58, extracted core | noise, schematic, CI 4a853bd |
+| dump follower drive (uA), bench dump | 20.6 | 20.5 | 20.5 | 20.7 | >= 15 | dump, schematic, CI 4a853bd |
+| vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.9 | 73.8 | >= 60 | vg_loop, schematic, CI 4a853bd |
+| X overshoot, 10 mV Y step (%), bench dxcc_step | 13.3 | 5.4 | 7.1 | 21.0 | <= 10 | dxcc_step, schematic, CI 4a853bd |
+| DXCCII Rx at 1 MHz (ohm), bench dxcc_char | 116 | 99.7 | 172 | 74 | <= 100 (plan) | dxcc_char, schematic, CI 4a853bd |
+| DXCCII input noise at 1 MHz (nV/rtHz) | 11.0 | 8.9 | 13.1 | 8.7 | <= 10 (plan) | dxcc_char, schematic, CI 4a853bd |
+| run window minus T (ns), bench runwin | 0.058 | 0.090 | 0.109 | 0.029 | <= 0.75 (plan) | runwin, schematic, CI 4a853bd |
+| DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) | dac_step, schematic, CI 4a853bd |
 
 Every mismatch sample gives its figures. Sample 2 reads low at every corner, with its calibrated code three or four below the code whose f0 is nearest 1.00 MHz,
 so the filter's own integrator gain moves with mismatch in a way the replica cannot follow. The
@@ -98,19 +99,23 @@ iterations, which do not depend on the machine's load.
 |---|---|---|
 | calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 67,898 to 85,855 transient iterations; 95,797 and 104,825 where the careful second run was needed |
 | calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | 73,460 to 74,453 transient iterations |
-| static .ac runs after a calibration, one a code (its code, code 32 and two neighbours) | 24 | one operating point each |
-| supply ramp of the static deck before the search of thd and noise (4 us, one run-clock edge) | 8 | |
-| .ac search of thd and noise (two to three runs of two codes) | 8 | one operating point a code |
+| static .ac runs after a calibration, one a code (its code, code 32 and two neighbours) | 80 | one operating point each, 3 to 7 s |
+| further .ac runs of the calibrate bench's search, and of the sensor's f0 | 11 | one operating point each |
+| supply ramp of the static deck before the search of thd and noise (4 us, one run-clock edge) | 8 | about 6,000 transient iterations |
+| .ac search of thd and noise, one run a code | 40 | one operating point each |
 | thd transient at the searched code (15 us, 2 ns steps, no switching) | 4 | |
 | noise at the searched code | 4 | |
 | block decks (vg_table to dump) at every corner, ctrl_reset and its fault | 42 | seconds each |
+| whole `.ci/run` on a clean clone of 4a853bd (8 cores, empty HOME) | 1 | printed: wall 1,905 s, children's CPU 10,176 s |
+| whole `.ci/run` on a clean clone of f6ef9d4 (8 cores, empty HOME) | 1 | printed: wall 2,031 s, children's CPU 10,838 s |
 
 The cost of CI is set by the 24 calibration transients, each still above the budget of 45,000
 iterations. The clean-clone `.ci/run` behind the results printed a wall time of 1,905 s and
 10,176 s of CPU for its children on this 8-core machine, with every core busy for most of the run.
 The calibration transients took 8,189 s of that CPU (ngspice's own analysis time, the two
 stopped first attempts included). On 2 cores whose speed matches these under full load, the same
-work needs about 5,100 s of wall time, inside the 7,200 s that CI allows; cutting the iterations
+work needs about 5,100 s of wall time (5,400 s from the run on f6ef9d4), inside the 7,200 s
+that CI allows; no 2-core machine was tried, so this is an estimate; cutting the iterations
 further is still needed. The run before it (3d7d50f) needed 12,508 s of CPU, most of the
 difference being static runs whose operating point failed slowly (see the design notes), and the
 one before that 27,400 s, which did not land on 2 cores.
