@@ -1,9 +1,10 @@
 """Command bench of the whole circuit: calibration from a supply ramp, and static runs at a code.
 
-python3 benches/calibrate.py [calibrate|thd|noise]
+python3 benches/calibrate.py [calibrate|thd|noise|source_cap]
 """
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -27,6 +28,11 @@ SENSOR_CASES = {
     "dc": "iin_dc 0 iin dc 10u",
     "ac": "iin_ac 0 iin dc 0 sin(0 10u 200k)",
 }
+# step ceilings of the static ramp: one mismatch-free ss_cold run stopped at 2.73 us with trouble at
+# vref under 2, 3 and 5 ns ceilings and passed under 10 ns, so a stopped ramp runs again at 10 ns
+RAMP_CEILINGS = ("5n", "10n")
+# source capacitance at iin for the source_cap mode, in pF
+SOURCE_CAPS = (0, 2, 4)
 
 
 def link_controller(folder):
@@ -53,20 +59,23 @@ def code_from_levels(levels, vddd):
 
 
 def transient_with_retry(make_deck, folder, name):
-    """The fast deck, and the careful one where it stops on a timestep too small.
+    """The fast deck, then the more careful ones in turn where a run stops on a timestep too small.
 
-    Returns the log, the iterations spent on a stopped first attempt, and 1 if it was retried.
-    The faster step control stops in the supply ramp of some samples; the careful one has run
-    every corner and sample, and both attempts count against the iteration row.
+    Returns the log, the iterations spent on stopped attempts, and the number of retries.
+    The faster step controls stop in the supply ramp or just after it in some runs; every attempt
+    counts against the iteration row.
     """
-    # the transient starts from zero supply, where the pseudo-transient's point is the trivial one
-    try:
-        return run.ngspice(make_deck(False), folder, name, minutes=60, pseudo_op=True), 0, 0
-    except run.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-    spent = run.transient_iterations((Path(folder) / f"{name}.log").read_text(errors="replace"))
-    return run.ngspice(make_deck(True), folder, f"{name}_careful", minutes=90, pseudo_op=True), spent, 1
+    spent = 0
+    for level in range(len(decks.STEP_CONTROLS)):
+        attempt = name + ("", "_careful", "_fine")[level]
+        # the transient starts from zero supply, where the pseudo-transient's point is the trivial one
+        try:
+            return run.ngspice(make_deck(level), folder, attempt, minutes=90, pseudo_op=True), spent, level
+        except run.SimulationError as error:
+            log = (Path(folder) / f"{attempt}.log").read_text(errors="replace")
+            if "Timestep too small" not in str(error) + log or level == len(decks.STEP_CONTROLS) - 1:
+                raise
+        spent += run.transient_iterations(log)
 
 
 def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
@@ -75,8 +84,8 @@ def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
     vvp = link_controller(folder)
     (folder / decks.END_STATE).unlink(missing_ok=True)
     text, spent, retried = transient_with_retry(
-        lambda careful: decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd,
-                                        source=source, careful=careful), folder, name)
+        lambda level: decks.transient(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vvp, vdd, vddd,
+                                      source=source, careful=level), folder, name)
     found = spiceout.values(text)
     t_cal, idd, vg = spiceout.need(found, "t_cal_us", "idd_ma", "vg_tran_v")
     code = code_from_levels(spiceout.need(found, *(f"bit{index}" for index in range(6))), vddd)
@@ -99,19 +108,22 @@ def start_at(start, code, vddd):
     return decks.nodesets_at_code(lines, taken_at, code, vddd)
 
 
-def measure_ac(env, vdd, vddd, codes, name, start=None):
+def measure_ac(env, vdd, vddd, codes, name, start=None, gains=(), source_cap=decks.SOURCE_CAP):
     """f0, Q and LP gain at each code, one static run a code: {code: {"f0_mhz": ..., ...}}.
 
     Each run takes the node sets moved to its own code. An alter of the code inside one run kept
     the first code's node sets, and its operating point failed in four mismatch samples.
+    The codes in gains also give bp_peak_db and hp_gain_db from the same sweep.
     """
     result = {}
     for code in codes:
         text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
-                                        analyses=decks.ac_analyses(vddd, [code]), start=start_at(start, code, vddd)),
+                                        analyses=decks.ac_analyses(vddd, [code], gains=gains),
+                                        start=start_at(start, code, vddd), source_cap=source_cap),
                            env["SIGNOFF_DIR"], f"{name}_{code}", minutes=10)
-        names = [f"{figure}_{code}" for figure in ("f0_mhz", "q", "lp_gain_db")]
-        result[code] = dict(zip(("f0_mhz", "q", "lp_gain_db"), spiceout.need(spiceout.values(text), *names)))
+        figures = ("f0_mhz", "q", "lp_gain_db") + (("bp_peak_db", "hp_gain_db") if code in gains else ())
+        names = [f"{figure}_{code}" for figure in figures]
+        result[code] = dict(zip(figures, spiceout.need(spiceout.values(text), *names)))
     return result
 
 
@@ -126,15 +138,23 @@ def ramped_start(env, vdd, vddd, code=RESET_CODE):
     """
     folder = Path(env["SIGNOFF_DIR"])
     state = folder / "ramp_state.ic"
-    state.unlink(missing_ok=True)
-    analyses = f"""\
+    for attempt, ceiling in enumerate(RAMP_CEILINGS):
+        state.unlink(missing_ok=True)
+        analyses = f"""\
 .control
 set num_threads=1
-tran 1n {decks.RESET_RELEASE + 1e-6:.4g} 0 5n uic
+tran 1n {decks.RESET_RELEASE + 1e-6:.4g} 0 {ceiling} uic
 wrnodev {state.name}
 .endc"""
-    run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code, analyses=analyses,
-                             ramp=True), folder, f"static_ramp_{code}", minutes=20)
+        name = f"static_ramp_{code}" + (f"_{ceiling}" if attempt else "")
+        try:
+            run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code, analyses=analyses,
+                                     ramp=True), folder, name, minutes=20)
+            break
+        except run.SimulationError:
+            stopped = "Timestep too small" in (folder / f"{name}.log").read_text(errors="replace")
+            if not stopped or attempt == len(RAMP_CEILINGS) - 1:
+                raise
     if not state.exists():
         raise run.SimulationError("static_ramp: ngspice wrote no end state")
     start = decks.nodesets(state.read_text())
@@ -201,13 +221,14 @@ print all
 
 
 def run_calibrate(env, vdd, vddd):
+    sensor = sensor_runs_wanted()
     result = calibrate(env, vdd, vddd)
     code = result["code"]
     # the search starts from the calibrated code's neighbours; every static run starts from the
     # transient's end state, moved to its code
     neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= 63]
     codes = [code, RESET_CODE] + [other for other in neighbours if other != RESET_CODE]
-    measured = measure_ac(env, vdd, vddd, codes, "static_ac", start=result["start"])
+    measured = measure_ac(env, vdd, vddd, codes, "static_ac", start=result["start"], gains=(code,))
     first = tuple(neighbours) if len(neighbours) == 2 else (code, neighbours[0])
     searched, _ = search_code(env, vdd, vddd, start=result["start"],
                               known={other: figures["f0_mhz"] for other, figures in measured.items()},
@@ -219,11 +240,19 @@ def run_calibrate(env, vdd, vddd):
     figures["code_searched"] = searched
     figures["code_error"] = code - searched
     figures["code_error_abs"] = abs(code - searched)
-    if env["SIGNOFF_CORNER"] in SENSOR_CORNERS and not env["SIGNOFF_SEED"]:
+    if env["SIGNOFF_CORNER"] in SENSOR_CORNERS and not env["SIGNOFF_SEED"] and sensor:
         shifts = sensor_shifts(env, vdd, vddd, result)
         figures["tran_iterations"] = max(figures["tran_iterations"], shifts.pop("tran_iterations"))
         figures.update(shifts)
     return figures
+
+
+def sensor_runs_wanted():
+    """False where CALIBRATE_SENSOR=off; the sensor rows then have no figure and fail."""
+    setting = os.environ.get("CALIBRATE_SENSOR", "on")
+    if setting not in ("on", "off"):
+        raise run.SimulationError(f"CALIBRATE_SENSOR is {setting!r}; it takes on or off")
+    return setting == "on"
 
 
 def sensor_shifts(env, vdd, vddd, quiet):
@@ -244,11 +273,63 @@ def sensor_shifts(env, vdd, vddd, quiet):
     return figures
 
 
+def slope_pct_per_pf(values, reference):
+    """Least-squares slope of values {pF: value}, in % of reference per pF."""
+    if len(values) < 2:
+        raise ValueError("a slope needs two capacitances or more")
+    if not reference > 0:
+        raise ValueError(f"a slope in % needs a positive reference, not {reference:g}")
+    mean_cap = sum(values) / len(values)
+    mean_value = sum(values.values()) / len(values)
+    spread = sum((cap - mean_cap) ** 2 for cap in values)
+    slope = sum((cap - mean_cap) * (value - mean_value) for cap, value in values.items()) / spread
+    return slope / reference * 100
+
+
+def run_source_cap(env, vdd, vddd):
+    """One calibration with the bench's sensor, then a static run at its code for each source capacitance.
+
+    Returns the figures and their table.
+    """
+    result = calibrate(env, vdd, vddd)
+    code = result["code"]
+    measured = {}
+    for cap in SOURCE_CAPS:
+        measured[cap] = measure_ac(env, vdd, vddd, [code], f"static_{cap}p", start=result["start"], gains=(code,),
+                                   source_cap=cap * 1e-12)[code]
+    figures = {name: result[name] for name in ("code", "tran_iterations", "tran_retried")}
+    for cap, found in measured.items():
+        figures.update({f"{name}_{cap}p": value for name, value in found.items()})
+    reference = measured[round(decks.SOURCE_CAP * 1e12)]
+    figures["f0_slope_pct_per_pf"] = slope_pct_per_pf({cap: found["f0_mhz"] for cap, found in measured.items()},
+                                                      reference["f0_mhz"])
+    figures["q_slope_pct_per_pf"] = slope_pct_per_pf({cap: found["q"] for cap, found in measured.items()}, reference["q"])
+    return figures, source_cap_table(env["SIGNOFF_CORNER"], code, measured, figures)
+
+
+def source_cap_table(corner, code, measured, figures):
+    """The source_cap results as a reStructuredText table."""
+    rule = "===========  ========  =======  ============  ============"
+    calibrated_with = decks.SOURCE_CAP * 1e12
+    lines = [f"Source capacitance at iin, corner {corner}, code {code} from a calibration with {calibrated_with:g} pF", "",
+             rule, "Source (pF)  f0 (MHz)  Q        BP peak (dB)  HP (dB)", rule]
+    for cap, found in measured.items():
+        lines.append(f"{cap:<11d}  {found['f0_mhz']:<8.4f}  {found['q']:<7.4f}  {found['bp_peak_db']:<12.3f}  "
+                     f"{found['hp_gain_db']:.3f}")
+    lines += [rule, "",
+              f"f0 moves {figures['f0_slope_pct_per_pf']:+.3f} % and Q {figures['q_slope_pct_per_pf']:+.3f} % per pF "
+              f"(least squares, relative to {calibrated_with:g} pF). HP gain at {decks.HP_PASSBAND / 1e6:g} MHz."]
+    return "\n".join(lines)
+
+
 def main(mode):
     env = run.environment()
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
+    table = ""
     if mode == "calibrate":
         figures = run_calibrate(env, vdd, vddd)
+    elif mode == "source_cap":
+        figures, table = run_source_cap(env, vdd, vddd)
     elif mode in ("thd", "noise"):
         start = ramped_start(env, vdd, vddd)
         code, found = search_code(env, vdd, vddd, start=start)
@@ -259,11 +340,13 @@ def main(mode):
         raise SystemExit(f"unknown mode {mode}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if table:
+        print("\n" + table)
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1] if len(sys.argv) > 1 else "calibrate")
-    except (run.SimulationError, spiceout.SpiceOutputError, search.SearchError) as error:
+    except (run.SimulationError, ValueError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         sys.exit(1)

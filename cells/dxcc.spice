@@ -17,12 +17,14 @@ xwb3 vbpc vss cparasitic c=20f
 xwb4 ib vss cparasitic c=20f
 
 * class-ab stacks, shared by both output stages
-xpabn vabn ib vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 ua
-xnabn2 vabn vabn xabn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the floating nmos
-xnabn1 xabn xabn vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1/4 of the output nmos, 8 ua quiescent
-xpabp1 xabp xabp vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1/4 of the output pmos
-xpabp2 vabp vabp xabp xabp sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ copy of the floating pmos, well at source
-xnabp vabp vbn2 vss vss sg13_hv_nmos w=1.33u l=2u ng=1 as=0.45p ad=0.45p ps=3.34u pd=3.34u $ 2 ua
+xpabn vabn ib vdd vdd sg13_hv_pmos w=1.75u l=2u ng=1 as=0.6p ad=0.6p ps=4.18u pd=4.18u $ 1.75 ua
+xnabn2 vabn vabn xabn vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the floating nmos
+xnabn1 xabn xabn sabn vss sg13_hv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1/4 of the output nmos, sets 7 ua quiescent
+xpabp1 xabp xabp sabp sabp sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 1/4 of the output pmos
+xpabp2 vabp vabp xabp xabp sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ copy of the floating pmos, well at source
+xnabp vabp vbn2 vss vss sg13_hv_nmos w=1.17u l=2u ng=1 as=0.4p ad=0.4p ps=3.02u pd=3.02u $ 1.75 ua
+xrabn sabn vss vss rppd w=2u l=92.3u $ four output units in length, 12 kohm at 1.75 ua
+xrabp vdd sabp vss rppd w=2u l=92.3u
 xwb5 vabn vss cparasitic c=20f
 xwb6 vabp vss cparasitic c=20f
 
@@ -38,34 +40,43 @@ xnka2 fa2 vbn ra2 vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u p
 xra2 ra2 vss vss rppd w=2.67u l=184u
 xnca1 pa1 vbnc fa1 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
 xnca2 na vbnc fa2 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
-xpma1 ta1 pa1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror, vsd about 0.4 v under the cascode
-xpma2 ta2 pa1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output
+xpma1 ta1 pa1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror, short for a fast pole in the folded branch
+xpma2 ta2 pa1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output
 xpca1 pa1 vbpc ta1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xpca2 pa vbpc ta2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
-xnfa pa vabn na vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ floating class-ab control
-xpfa na vabp pa pa sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ floating class-ab control
+xnfa pa vabn na vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ floating class-ab control, wide to tie pa to na at high frequency
+xpfa na vabp pa pa sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ floating class-ab control
 
 * xp output and its zp, zo copies
-xpoxp uxp pa vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ 8 ua quiescent, short for a light gate node
-xpcxp xp vbpc uxp vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ same vds as the copies
-xnoxp dxp na vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 ua quiescent
-xncxp xp vbnc dxp vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same vds as the copies
-xpozp uzp pa vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ copy of xpoxp
-xpczp zp vbpc uzp vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xnozp dzp na vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of xnoxp
-xnczp zp vbnc dzp vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpozo uzo pa vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ copy of xpoxp
-xpczo zo vbpc uzo vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xnozo dzo na vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of xnoxp
-xnczo zo vbnc dzo vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpoxp uxp pa sxpoxp sxpoxp sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 7 ua quiescent; 25 um2 and degenerated for flicker and matching
+xpcxp xp vbpc uxp vdd sg13_hv_pmos w=36u l=0.5u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ same vds as the copies
+xnoxp dxp na sxnoxp vss sg13_hv_nmos w=16u l=1.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 7 ua quiescent; 24 um2 and degenerated, nmos flicker dominated
+xncxp xp vbnc dxp vss sg13_hv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ same vds as the copies
+xpozp uzp pa sxpozp sxpozp sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ copy of xpoxp
+xpczp zp vbpc uzp vdd sg13_hv_pmos w=36u l=0.5u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+xnozp dzp na sxnozp vss sg13_hv_nmos w=16u l=1.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ copy of xnoxp
+xnczp zp vbnc dzp vss sg13_hv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xpozo uzo pa sxpozo sxpozo sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ copy of xpoxp
+xpczo zo vbpc uzo vdd sg13_hv_pmos w=36u l=0.5u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+xnozo dzo na sxnozo vss sg13_hv_nmos w=16u l=1.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ copy of xnoxp
+xnczo zo vbnc dzo vss sg13_hv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* output degeneration: 3 kohm under each output and copy (gm rs about 0.4) cuts their flicker
+* and puts part of the copy ratio on rppd; more of it costs rx
+xrpoxp vdd sxpoxp vss rppd w=2u l=23.08u $ 3 kohm, the unit of every output
+xrnoxp sxnoxp vss vss rppd w=2u l=23.08u
+xrpozp vdd sxpozp vss rppd w=2u l=23.08u
+xrnozp sxnozp vss vss rppd w=2u l=23.08u
+xrpozo vdd sxpozo vss rppd w=2u l=23.08u
+xrnozo sxnozo vss vss rppd w=2u l=23.08u
 
 * xp compensation
 * The miller current leaves xp without passing the resistor, so the z copies carry it too
 * (about 6% in quadrature at 1 MHz). Keep these capacitors as small as the phase margin allows.
-xccap xp kap cap_cmim w=16.3u l=16.3u $ 0.4 pf
-xrzap kap pa vss rppd w=1u l=38.5u $ 10 kohm, moves the zero into the left half plane
-xccan xp kan cap_cmim w=16.3u l=16.3u $ 0.4 pf
-xrzan kan na vss rppd w=1u l=38.5u $ 10 kohm
+xccap xp kap cap_cmim w=20u l=20u $ 0.6 pf, overshoot within 7 % at every corner and crossing
+xrzap kap pa vss rppd w=1u l=57.7u $ 15 kohm, left-half-plane zero well below the unity gain
+xccan xp kan cap_cmim w=20u l=20u $ 0.6 pf
+xrzan kan na vss rppd w=1u l=57.7u $ 15 kohm
 
 * xn stage: two pairs force xn - vcm = vcm - y
 * Both pairs see the full 150 mv, so they run near moderate inversion: deep weak
@@ -84,28 +95,33 @@ xnkb2 fb2 vbn rb2 vss sg13_hv_nmos w=52u l=1u ng=1 as=17.68p ad=17.68p ps=104.7u
 xrb2 rb2 vss vss rppd w=8.67u l=184u
 xncb1 pb1 vbnc fb1 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
 xncb2 nb vbnc fb2 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
-xpmb1 tb1 pb1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror
-xpmb2 tb2 pb1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror output
+xpmb1 tb1 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror, short as xpma1
+xpmb2 tb2 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output
 xpcb1 pb1 vbpc tb1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xpcb2 pb vbpc tb2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
-xnfb pb vabn nb vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ floating class-ab control
-xpfb nb vabp pb pb sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ floating class-ab control
+xnfb pb vabn nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ floating class-ab control
+xpfb nb vabp pb pb sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ floating class-ab control
 
 * xn output and its zn copy
-xpoxn uxn pb vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ as xpoxp
-xpcxn xn vbpc uxn vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xnoxn dxn nb vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xnoxp
-xncxn xn vbnc dxn vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpozn uzn pb vdd vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ copy of xpoxn
-xpczn zn vbpc uzn vdd sg13_hv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xnozn dzn nb vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of xnoxn
-xnczn zn vbnc dzn vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpoxn uxn pb sxpoxn sxpoxn sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ as xpoxp
+xpcxn xn vbpc uxn vdd sg13_hv_pmos w=36u l=0.5u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+xnoxn dxn nb sxnoxn vss sg13_hv_nmos w=16u l=1.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as xnoxp
+xncxn xn vbnc dxn vss sg13_hv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xpozn uzn pb sxpozn sxpozn sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ copy of xpoxn
+xpczn zn vbpc uzn vdd sg13_hv_pmos w=36u l=0.5u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+xnozn dzn nb sxnozn vss sg13_hv_nmos w=16u l=1.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ copy of xnoxn
+xnczn zn vbnc dzn vss sg13_hv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+xrpoxn vdd sxpoxn vss rppd w=2u l=23.08u
+xrnoxn sxnoxn vss vss rppd w=2u l=23.08u
+xrpozn vdd sxpozn vss rppd w=2u l=23.08u
+xrnozn sxnozn vss vss rppd w=2u l=23.08u
 
 * xn compensation
-xccbp xn kbp cap_cmim w=16.3u l=16.3u $ 0.4 pf
-xrzbp kbp pb vss rppd w=1u l=38.5u $ 10 kohm
-xccbn xn kbn cap_cmim w=16.3u l=16.3u $ 0.4 pf
-xrzbn kbn nb vss rppd w=1u l=38.5u $ 10 kohm
+xccbp xn kbp cap_cmim w=23.09u l=23.09u $ 0.8 pf: the xn loop has the slower folding node, and rx to spare
+xrzbp kbp pb vss rppd w=1u l=57.7u $ 15 kohm
+xccbn xn kbn cap_cmim w=23.09u l=23.09u $ 0.8 pf
+xrzbn kbn nb vss rppd w=1u l=57.7u $ 15 kohm
 
 * long output nets
 xwxp xp vss cparasitic c=20f

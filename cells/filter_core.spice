@@ -5,11 +5,11 @@
 
 * first integrator: the input node (n1) sums the source, zn1 and zn2
 xdx1 n1 xp1 xn1 n2 n1 ibp vcm ib1 vdd vss dxcc
-xc1 n1 ihp cap_cmim w=117.4u l=117.4u     ; 20.7 pf: sets q = 1 against the z outputs' capacitive current, with the source's 2 pf on n1
+xc1 n1 ihp cap_cmim w=118.7u l=118.7u     ; 21.1 pf: sets q = 1 against the z outputs' capacitive current, with the source's 2 pf on n1
 
 * second integrator
 xdx2 n2 xp2 xn2 ilp n1 ilp2 vcm ib2 vdd vss dxcc
-xc2 n2 vss cap_cmim w=115.47u l=115.47u   ; 20 pf
+xc2 n2 vss cap_cmim w=113.3u l=113.3u     ; 19.3 pf; c1 c2 centres the calibrated f0 at tt against the conveyors' rx
 
 * r1 and r2, each two halves between its conveyor's xp and xn
 xr1a xp1 vg m1 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u   ; 38 um2 per half for matching

@@ -197,6 +197,21 @@ Operating point of the thd and noise benches failed at tt
    stepping. Both benches now run the static deck from a 2 us supply ramp to 6 us and take its
    end state as node sets, which a study of the failed mismatch samples had found to converge.
 
+Noise breakdown counted each rppd twice
+   The rppd model prints its noise parts with spaces in their names ("nr1_body thermal
+   noise"), which the reader of the noise log did not take, so it kept the device line, which for
+   the kit's models is not the sum of the parts. With rppd in the conveyors' sources the
+   conveyors' parts added to 10.3 nA against a printed total of 8.3 nA (tt). The reader now
+   takes names with spaces, and the parts of every group add up to the printed total. The vcm
+   figure of earlier runs (0.65 to 0.80 nA) was overstated in the same way, since the vcm filter
+   is rppd: 0.45 nA at tt with the reader mended.
+
+Static ramp stopped at ss_cold
+   With an intermediate conveyor the supply ramp of the noise bench's static deck stopped at
+   2.73 us with a timestep too small at vref, under 2, 3 and 5 ns ceilings, and ran through under
+   10 ns. A stopped ramp now runs again with a 10 ns ceiling; the final conveyor did not need it
+   in the runs by hand.
+
 reltol 3e-4 after the supply ramp
    Since reltol 3e-4 first failed during the supply ramp, the ramp was run alone at 1e-4 and
    the calibration continued from its end state at 3e-4. ff_cold then stopped at 14.13 us, at
@@ -249,13 +264,72 @@ Slow output gate nodes
 Step bench hid the loop
    The first dxcc_step bench drove Y through 1 kohm into its 20 pF, a 20 ns edge that the X loop
    follows without overshoot at any corner. The bench now steps Y by 10 mV through 50 ohm (a 1 ns
-   edge) and takes the worse of Xp and Xn: 13 % at tt and 21 % at ff_cold, on Xn. More Miller
-   capacitance would cure it but raises Rx and the quadrature current; this is open.
+   edge) and takes the worse of Xp and Xn: 13 % at tt and 21 % at ff_cold, on Xn. The
+   redesigned conveyor below brought it within 7 %.
 
 Rx against the quadrature current
    Each X sees 15.9 kohm to the other X, so Rx <= 100 ohm at 1 MHz needs about 44 dB of loop gain
    there, which needs a large Miller capacitor, and that capacitor adds the quadrature current
-   in the Z copies. Rx is 116 ohm at tt and 172 ohm at ss_hot; this is open.
+   in the Z copies. The first conveyor had 116 ohm at tt and 172 ohm at ss_hot.
+
+The figures in the notes below come from schematic runs by hand while the conveyor was
+redesigned: copies of the dxcc benches through ``signoff sim`` at the four corners and at four
+crossings (ss transistors with bcs passives at -40 and 85 C, ff at 85 C with 3.0 and 3.6 V), the
+Xp and Xn loop gains broken at the feedback gates with 1 H and 1 F, and filter_core alone with an
+ideal vg set for f0 = 1 MHz and the noise split by device. Final figures are in the README.
+
+Flicker of the output and copy devices
+   The LP noise was 16 nA, 11 nA from each conveyor, of which 9.5 nA was flicker of the 0.5 um
+   output and copy devices (the 8/0.5 um NMOS devices gave 5 nA each) and 5.2 nA their channel
+   thermal noise. Longer devices at the same width (0.5 to 1 um) cut the flicker to 5 nA but
+   took the phase margin of the Xn loop from 55 to 35 degrees. Now every output and copy device
+   has 3 kohm of rppd in its source (gm Rs about 0.4), the NMOS devices are 16/1.5 um and the
+   PMOS 36/0.7 um, and the class-AB quiescent current is 7 uA instead of 8. The conveyor's LP
+   noise at ss_hot went to 5.7 nA (flicker 2.2, thermal 4.8).
+
+Copies mismatched by up to 8 %
+   dxcc_lin with four mismatch samples at tt read Zp against -Zn 2.1 to 8.2 % apart on the first
+   conveyor, enough for -0.77 dB of LP gain. The degeneration puts part of each copy's ratio on
+   rppd and the larger devices cut the VT spread: 0.2 to 2.1 % with the same samples. Copies of
+   48 and 64 um2 without degeneration matched as well but the gate load took Rx to 200 ohm and the
+   overshoot to 40 % at ff_cold.
+
+Compensation of the redesigned loop
+   Degeneration alone (5 kohm) left the Xp and Xn loops with no phase margin, and larger output
+   gates slowed the folding node of the Xn stage. Four changes restored it: the zero resistors
+   went from 10 to 15 kohm, the floating class-AB devices and their bias copies were doubled in
+   width, which ties pa to na at high frequency, the folded branches' mirrors went from 4/2 to
+   2/1 um, and the Miller capacitors became 0.6 pF on Xp and 0.8 pF on Xn. The overshoot is now
+   within 7 % at every corner and at the four crossings, against 13 % at tt and 26 % at ss
+   with bcs passives at 85 C before. Wider zero resistors (20 kohm) raised the Xp overshoot again
+   through the coupling of the two loops through the filter resistor.
+
+Rx is traded for noise and matching
+   The loop gain at 1 MHz is about gm1 / (2 pi f Cc), and Rx is 1 / (Gm2 times that gain). The
+   output stage's thermal noise grows with Gm2, and the second pole that sets the usable Cc
+   falls with Gm2 and with the gate capacitance, so in this topology Rx and the LP noise cannot
+   both be met within the conveyor's 230 uA. Three attempts are recorded under runs/
+   (dxcc_rx_1 to 3). The redesigned conveyor has about 300 ohm at tt and 440 ohm at ss_hot. At the
+   filter level the cost is small: with an ideal vg the f0 = 1 MHz point moved by 5 to 8 mV of
+   vg and Q by about 3 %, which C1 and C2 recentre (below); the replica does not see Rx and the
+   bp_f0 rows hold it.
+
+Q fell 3 % with the new conveyor
+   With the larger Miller capacitors and the higher Rx, Q at the f0 = 1 MHz point read 0.957 to
+   0.995 over the corners (filter_core alone, ideal vg). C1 went from 20.7 to 21.3 pF and C2
+   from 20 to 19.4 pF, which keeps C1 C2 and gives 0.979 to 1.021. The calibration at tt then
+   read f0 0.992 MHz, one code below the code nearest 1.00 MHz, since the replica does not see
+   the higher Rx, so both capacitors were made 0.85 % smaller (21.1 and 19.3 pF) to centre f0
+   at tt again.
+
+KLU and the degenerated NMOS outputs
+   With the new conveyor every calibration transient spent about 200,000 iterations in the
+   first 0.55 us of the supply ramp (about 80 a time point) and stopped with a timestep too small
+   at vref. Ideal resistors in place of the NMOS-side degeneration, or Sparse in place of KLU,
+   each brought the first microsecond from 135,000 iterations to under 2,000; the resistor's
+   orientation, its width and its body terminal made no difference. Without KLU a 20 ns ceiling
+   stopped at 2.4 us, just after the ramp, at xtrtol 7, 10 and 14. The fast step control is now
+   Sparse, xtrtol 14 and a 10 ns ceiling: 76,000 iterations at tt and in tt sample 2.
 
 DAC
 ---

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation. Each finding is
 kept below with the test or run that covers it. A second set of cases (S1 to S3) came from a
 later reading of the plan, again without simulation. After the first circuit ran, its
-measurements were read against the plan once more (R11 to R21). R12, R16, R20 and R21 belong to the
-conveyor's redesign and are not built yet.
+measurements were read against the plan once more (R11 to R21).
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +117,16 @@ conveyor's redesign and are not built yet.
      - thd bench prints hd2_db and hd3_db at the searched code at every corner (row lp_hd2,
        HD2 <= -60 dBc). The extracted m-node capacitance waits for the drawn core.
      - partly
+   * - R12
+     - LP noise 16.0 nA over 1 kHz to 2 MHz (DR 52.9 dB at tt): each conveyor 11 nA, mostly
+       flicker of its 0.5 um output and copy devices.
+     - blocks dynamic_range
+     - Every output and copy device has 3 kohm of rppd in its source and is larger (NMOS 16/1.5,
+       PMOS 36/0.7 um), and the class-AB quiescent current is 7 uA. Keeping Gm and cutting the
+       flicker by area alone cost the Xn loop its phase margin. The lower Gm costs Rx (R21).
+     - noise bench prints each conveyor's LP noise at every corner (rows lp_noise_conveyor1 and
+       lp_noise_conveyor2, 6 nA at most); dynamic_range waits for the extracted core.
+     - yes
    * - R13
      - One calibration transient took 89,000 to 95,000 ngspice transient iterations at tt and
        three times that at ss_cold, so CI would not land on a 2-core machine.
@@ -152,6 +161,17 @@ conveyor's redesign and are not built yet.
      - calibrate bench at every corner and sample; unit tests of the node sets' move to another
        code and of the pseudo-transient rule.
      - yes
+   * - R16
+     - Zp2 and Zn2 differed by 8.5 to 9 % in a mismatch sample (LP gain -0.77 dB); the copies
+       were 4 and 12 um2 near weak inversion.
+     - risks lp_gain, bp_q, bp_f0
+     - The degeneration puts part of each copy's ratio on rppd, and the copies are 24 and 25 um2.
+       dxcc_lin measures Zp against -Zn, each copy against the X current, and the second
+       harmonic of the copy error that unequal PMOS and NMOS ratios give.
+     - rows dxcc_copy_ratio (four samples at every corner, 0.2 dB), dxcc_copy_err,
+       dxcc_copy_hd2 and dxcc_copy_hd2_mismatch; lp_gain_mismatch (calibrate, four samples at
+       every corner); the planted fault dxcc_copy_length; the 30-sample record (runs/).
+     - yes
    * - R17
      - f0 after calibration read 1.5 to 2.4 % high at every corner.
      - blocks bp_f0
@@ -172,4 +192,25 @@ conveyor's redesign and are not built yet.
      - The cost row counts iterations. make runs the calibrate bench through signoff sim,
        which exits 1 while a row of that bench misses, and cal_iterations misses today.
      - make on a fresh clone.
+     - partly
+   * - R20
+     - BP peak gain -0.59 dB and HP pass-band gain -1.1 dB at tt: the sensor's 2 pF takes part of
+       the current at n1.
+     - datasheet
+     - Stated with the source capacitance assumed. f0 moves about -2.2 % and Q about +2.1 % per pF
+       of source capacitance.
+     - calibrate prints bp_peak_db and hp_gain_db (10 MHz) at the calibrated code; the
+       source_cap bench (make source_cap, outside CI) at 0, 2 and 4 pF, recorded under runs/.
+     - yes
+   * - R21
+     - Xn overshoot 13 % at tt and 21 % at ff_cold for a 10 mV step; Rx 116 ohm at tt and 172 at
+       ss_hot.
+     - blocks dxcc_overshoot
+     - Zero resistors 15 kohm, wider floating class-AB devices, faster folded-branch mirrors and
+       Miller capacitors of 0.6 pF (Xp) and 0.8 pF (Xn). The overshoot is met with margin at
+       every corner and crossing. Rx is traded for the noise and matching of R12 and R16 and
+       stays unmet after three recorded attempts (runs/dxcc_rx_1 to 3); its effect on f0 and Q is
+       measured and recentred by C1 and C2.
+     - dxcc_step and dxcc_char at every corner (rows dxcc_overshoot and dxcc_rx); crossings
+       record (make crossings).
      - partly

@@ -16,6 +16,9 @@ RESET_RELEASE = 3e-6
 AFTER_DONE = 1.5e-6  # idle window after done for the supply current
 
 END_STATE = "end_state.ic"
+SOURCE_CAP = 2e-12
+# hp pass band, a decade above f0 where the ideal response lies within 0.05 db of its limit
+HP_PASSBAND = 10e6
 
 CONTROLS = ["rclk", "done", "cclk", "arm", "tap4", "tap3", "tap2", "tap1", "tap0",
             "smp", "en", "vcm_fast", "c5", "c4", "c3", "c2", "c1", "c0"]
@@ -30,12 +33,14 @@ def common(header, netlist):
 """
 
 
-def circuit(source, supply, clock, controls, bias=f"pwl(0 0 {RAMP} 10u)"):
+def circuit(source, supply, clock, controls, bias=f"pwl(0 0 {RAMP} 10u)", source_cap=SOURCE_CAP):
     """The biquad with the bench around it.
 
     source: the sensor's current source line (node iin_src), supply: vdd and vddd sources,
-    clock: the clock and reset sources, controls: the elements that drive the control pins.
+    clock: the clock and reset sources, controls: the elements that drive the control pins,
+    source_cap: the sensor's capacitance in farads (none at 0).
     """
+    sensor_cap = f"csens iin sens {source_cap * 1e12:g}p\n" if source_cap else ""
     return f"""\
 {supply}
 vss vss 0 0
@@ -49,8 +54,7 @@ rbias vdd ibias 10meg
 * sensor: 1 mohm parallel 2 pf, returned to a 1.2 v bias
 vsens sens 0 1.2
 rsens iin sens 1meg
-csens iin sens 2p
-{source}
+{sensor_cap}{source}
 
 * outputs into the adc's virtual ground through 0 v sensing sources
 vadc adc 0 1.2
@@ -67,11 +71,16 @@ xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 """
 
 
-def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None, careful=False):
+STEP_CONTROLS = ("set xtrtol=14\ntran 1n {stop:.4g} 0 10n", "set xtrtol=7\ntran 1n {stop:.4g} 0 5n",
+                 "set xtrtol=7\ntran 1n {stop:.4g} 0 1n")
+
+
+def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None, careful=0):
     """Calibration from a supply ramp and reset, the controller running in Icarus through d_cosim.
 
-    careful: the step control of every run before the cost was cut (Sparse, xtrtol 7, 5 ns), for a
-    second try where the faster one stops on a timestep too small.
+    careful: 0 for the fast step control, 1 for that of every run before the cost was cut
+    (xtrtol 7, 5 ns), 2 for a 1 ns ceiling; each is the next try where the one before stops on a
+    timestep too small.
     """
     stop = stop or RESET_RELEASE + 24e-6 + AFTER_DONE
     half = vddd / 2
@@ -103,11 +112,14 @@ aout [{outputs}] [{pins}] logic_out"""
 .meas tran vcm_tran_v find v(xbq.vcm) at={stop - 20e-9:.5g}
 """
     # XSPICE lowers trtol to 1 for the whole circuit; xtrtol 14 (twice the analog default) and a
-    # 20 ns ceiling keep the code and vg of 7 and 5 ns with a quarter fewer iterations. reltol 3e-4
-    # stops on a timestep too small at ff_cold, in the supply ramp and again mid-calibration.
-    # KLU factors this matrix faster than Sparse; .noise and .nodeset need Sparse, so only this deck
-    # uses it.
-    step = "set xtrtol=7\ntran 1n {stop:.4g} 0 5n" if careful else "set xtrtol=14\noption klu\ntran 1n {stop:.4g} 0 20n"
+    # 10 ns ceiling cost about as many iterations as 7 and 5 ns less a fifth. reltol 3e-4 stops on
+    # a timestep too small at ff_cold, in the supply ramp and again mid-calibration. KLU took 80
+    # iterations a time point in the supply ramp with the degenerated conveyor outputs, and a 20 ns
+    # ceiling stopped just after the ramp, so neither is used.
+    # the filter's integrators leave the rails just after the ramp, and at ff_cold the folding node of
+    # the second conveyor snaps back there; a 5 ns ceiling stopped on it in two runs of five, 1 ns
+    # passed
+    step = STEP_CONTROLS[int(careful)]
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures
             + ".control\nset num_threads=1\n" + step.format(stop=stop) + "\n"
@@ -160,10 +172,12 @@ def nodesets_at_code(lines, old, new, vddd):
     return [f".nodeset v({name})={value}" for name, value in values.items()]
 
 
-def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses="", start=None, ramp=False):
+def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", analyses="", start=None, ramp=False,
+           source_cap=SOURCE_CAP):
     """The circuit after done: the code as static logic levels, every other control where done leaves it.
 
     start: .nodeset lines for the operating point, such as the end of the calibration transient.
+    source_cap: the sensor's capacitance at iin in farads.
     ramp: vdd, vddd and the bias current rise from zero as in the calibration transient, and vcm_fast
     is high until the reset's release; every other control stands where done leaves it.
     """
@@ -186,7 +200,7 @@ def static(header, netlist, vdd, vddd, code, source="iin_ac 0 iin dc 0 ac 1", an
     guess = ("* operating point from the end of the calibration transient\n" + "\n".join(start) + "\n") if start else ""
     bias = f"pwl(0 0 {RAMP} 10u)" if ramp else "dc 10u"
     return (f"static run at code {code}\n{common(header, netlist)}"
-            + circuit(source, supply, clock, controls, bias=bias) + guess + analyses + "\n.end\n")
+            + circuit(source, supply, clock, controls, bias=bias, source_cap=source_cap) + guess + analyses + "\n.end\n")
 
 
 def code_levels(vddd, code):
@@ -207,21 +221,32 @@ meas ac f_low{suffix} when bp=$edge rise=1
 meas ac f_high{suffix} when bp=$edge fall=1"""
 
 
-def ac_analyses(vddd, codes):
+def ac_analyses(vddd, codes, gains=()):
     """For each code in turn: f0 and Q from the -3 dB points of the bp output, lp gain at 1 khz.
 
     Prints f0_mhz_CODE, q_CODE and lp_gain_db_CODE; the deck starts at the first code. Each .ac
     finds its own operating point, which costs far more than the sweep, so no separate op is run.
+    For the codes in gains it also prints bp_peak_db_CODE and hp_gain_db_CODE (at HP_PASSBAND,
+    the sweep's last point) from the same sweep; the ac input at iin is 1 A.
     """
     steps = []
     for index, code in enumerate(codes):
         suffix = f"_{code}"
+        figures = f"f0_mhz{suffix} q{suffix} lp_gain_db{suffix}"
+        extra = ""
+        if code in gains:
+            figures += f" bp_peak_db{suffix} hp_gain_db{suffix}"
+            extra = f"""
+let hp = mag(i(vhp))
+meas ac hp_pass{suffix} find hp at={HP_PASSBAND:g}
+let bp_peak_db{suffix} = 20*log10(bp_peak{suffix})
+let hp_gain_db{suffix} = 20*log10(hp_pass{suffix})"""
         steps.append(f"""\
 {code_levels(vddd, code) if index else ""}
 {bp_edges(suffix, with_lp=True)}
 meas ac lp_dc{suffix} find lp at=1k
 let f0_mhz{suffix} = sqrt(f_low{suffix}*f_high{suffix})/1e6
 let q{suffix} = sqrt(f_low{suffix}*f_high{suffix})/(f_high{suffix}-f_low{suffix})
-let lp_gain_db{suffix} = 20*log10(lp_dc{suffix})
-print f0_mhz{suffix} q{suffix} lp_gain_db{suffix}""")
+let lp_gain_db{suffix} = 20*log10(lp_dc{suffix}){extra}
+print {figures}""")
     return ".control\nset num_threads=1\n" + "\n".join(steps) + "\n.endc"

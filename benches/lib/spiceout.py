@@ -54,10 +54,11 @@ def noise_terms(text):
 
     ngspice prints a device's sources as onoise_total_DEVICE_PART (flicker, channel, gate,
     thermal) next to a line onoise_total_DEVICE that, for the kit's compact models, is not their
-    sum. Only the leaves are kept, and a name printed twice adds in power.
+    sum. Only the leaves are kept, and a name printed twice adds in power. The rppd model's parts
+    have spaces in their names ("nr1_body thermal noise").
     """
     found = []
-    for name, number in re.findall(rf"(?m)^\s*onoise_([\w.#]+)\s*=\s*({NUMBER})\s*$", text):
+    for name, number in re.findall(rf"(?m)^[ \t]*onoise_(\S[^=\n]*?)[ \t]*=[ \t]*({NUMBER})[ \t]*$", text):
         found.append((name.lower(), float(number)))
     total = [value for name, value in found if name == "total"]
     if not total:

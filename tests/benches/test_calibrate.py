@@ -92,9 +92,11 @@ def test_ngspice_clean_run_returns_its_log(tmp_path):
 
 def test_careful_transient_keeps_the_first_step_control():
     fast = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2)
-    careful = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=True)
-    assert "option klu" in fast and "tran 1n 2.85e-05 0 20n" in fast and "set xtrtol=14" in fast
+    careful = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=1)
+    fine = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=2)
+    assert "option klu" not in fast and "tran 1n 2.85e-05 0 10n" in fast and "set xtrtol=14" in fast
     assert "option klu" not in careful and "tran 1n 2.85e-05 0 5n" in careful and "set xtrtol=7" in careful
+    assert "tran 1n 2.85e-05 0 1n" in fine and "set xtrtol=7" in fine
 
 
 def fake_ngspice(outcomes, calls):
@@ -115,10 +117,32 @@ def test_timestep_too_small_is_retried_carefully(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "ngspice", fake_ngspice(
         [("Transient iterations = 4266\n", "doAnalyses: TRAN:  Timestep too small; time = 1e-06"),
          ("Transient iterations = 90000\n", None)], calls))
-    text, spent, retried = calibrate.transient_with_retry(lambda careful: f"careful={careful}", tmp_path, "cal")
-    assert [call[0] for call in calls] == ["careful=False", "careful=True"]
+    text, spent, retried = calibrate.transient_with_retry(lambda level: f"level={level}", tmp_path, "cal")
+    assert [call[0] for call in calls] == ["level=0", "level=1"]
     assert (spent, retried) == (4266, 1)
     assert spent + run.transient_iterations(text) == 94266
+
+
+def test_a_second_stop_goes_to_the_finest_step(tmp_path, monkeypatch):
+    calls = []
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 2.2e-06"
+    monkeypatch.setattr(run, "ngspice", fake_ngspice(
+        [("Transient iterations = 9000\n", stopped),
+         # the second stop shows only in its log, as where ngspice exits with 1
+         (stopped + "\nTransient iterations = 9500\n", "ngspice exited with 1"),
+         ("Transient iterations = 110000\n", None)], calls))
+    text, spent, retried = calibrate.transient_with_retry(lambda level: f"level={level}", tmp_path, "cal")
+    assert [name for _, name in calls] == ["cal", "cal_careful", "cal_fine"]
+    assert (spent, retried) == (18500, 2)
+
+
+def test_the_finest_step_stopped_fails(tmp_path, monkeypatch):
+    calls = []
+    stopped = ("Transient iterations = 100\n", "Timestep too small")
+    monkeypatch.setattr(run, "ngspice", fake_ngspice([stopped, stopped, stopped], calls))
+    with pytest.raises(run.SimulationError):
+        calibrate.transient_with_retry(lambda level: "deck", tmp_path, "cal")
+    assert len(calls) == 3
 
 
 def test_a_clean_run_is_not_retried(tmp_path, monkeypatch):
@@ -162,11 +186,23 @@ def test_a_pseudo_transient_operating_point_fails_a_static_run(tmp_path):
 
 
 def fake_static(measured_runs):
-    """measure_ac that records its codes and start; f0 rises 2 % a code from 1.00 MHz at 28."""
-    def measure_ac(env, vdd, vddd, codes, name, start=None):
+    """measure_ac that records its codes, start and gain codes; f0 rises 2 % a code from 1.00 MHz at 28."""
+    def measure_ac(env, vdd, vddd, codes, name, start=None, gains=(), source_cap=decks.SOURCE_CAP):
         measured_runs.append((tuple(codes), name, start))
-        return {code: {"f0_mhz": 1.02 ** (code - 28), "q": 1.0, "lp_gain_db": 0.0} for code in codes}
+        gained.append(tuple(gains))
+        result = {code: {"f0_mhz": 1.02 ** (code - 28), "q": 1.0, "lp_gain_db": 0.0} for code in codes}
+        for code in set(codes) & set(gains):
+            result[code].update({"bp_peak_db": -0.6, "hp_gain_db": -1.1})
+        return result
+    gained = []
+    measure_ac.gained = gained
     return measure_ac
+
+
+def quiet_calibration(code):
+    return lambda env, vdd, vddd, **others: {
+        "code": code, "t_cal_us": 23.0, "idd_ma": 0.5, "vg_tran_v": 2.0, "tran_iterations": 70000,
+        "tran_retried": 0, "start": (["transient end"], code)}
 
 
 @pytest.mark.parametrize("code, codes", [(28, (28, 32, 27, 29)), (31, (31, 32, 30)), (33, (33, 32, 34)),
@@ -174,14 +210,47 @@ def fake_static(measured_runs):
 def test_static_runs_start_from_the_transient_at_the_calibrated_code(monkeypatch, code, codes):
     runs = []
     monkeypatch.setattr(calibrate, "measure_ac", fake_static(runs))
-    monkeypatch.setattr(calibrate, "calibrate", lambda env, vdd, vddd: {
-        "code": code, "t_cal_us": 23.0, "idd_ma": 0.5, "vg_tran_v": 2.0, "tran_iterations": 70000,
-        "tran_retried": 0, "start": (["transient end"], code)})
+    monkeypatch.setattr(calibrate, "calibrate", quiet_calibration(code))
     figures = calibrate.run_calibrate({"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_SEED": "3"}, 3.3, 1.2)
     assert runs[0] == (codes, "static_ac", (["transient end"], code))
     assert all(start == (["transient end"], code) for _, _, start in runs)
     assert figures["f0_uncal_mhz"] == pytest.approx(1.02 ** 4)
     assert figures["code_searched"] == 28 and figures["code_error"] == code - 28
+
+
+def test_gains_come_from_the_calibrated_code_alone(monkeypatch):
+    runs = []
+    measure_ac = fake_static(runs)
+    monkeypatch.setattr(calibrate, "measure_ac", measure_ac)
+    monkeypatch.setattr(calibrate, "calibrate", quiet_calibration(31))
+    figures = calibrate.run_calibrate({"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_SEED": ""}, 3.3, 1.2)
+    assert measure_ac.gained[0] == (31,) and all(gains == () for gains in measure_ac.gained[1:])
+    assert (figures["bp_peak_db"], figures["hp_gain_db"]) == (-0.6, -1.1)
+
+
+@pytest.mark.parametrize("setting, sensor_runs", [(None, 1), ("on", 1), ("off", 0)])
+def test_sensor_runs_follow_their_switch(monkeypatch, setting, sensor_runs):
+    calls = []
+    monkeypatch.setattr(calibrate, "measure_ac", fake_static([]))
+    monkeypatch.setattr(calibrate, "calibrate", quiet_calibration(28))
+    monkeypatch.setattr(calibrate, "sensor_shifts", lambda *args: calls.append(args) or {"tran_iterations": 1})
+    if setting is None:
+        monkeypatch.delenv("CALIBRATE_SENSOR", raising=False)
+    else:
+        monkeypatch.setenv("CALIBRATE_SENSOR", setting)
+    calibrate.run_calibrate({"SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": ""}, 3.3, 1.2)
+    assert len(calls) == sensor_runs
+    # mismatch samples never repeat the sensor runs
+    calibrate.run_calibrate({"SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": "2"}, 3.3, 1.2)
+    assert len(calls) == sensor_runs
+
+
+@pytest.mark.parametrize("setting", ["0", "OFF", ""])
+def test_an_unknown_sensor_switch_fails_before_any_run(monkeypatch, setting):
+    monkeypatch.setenv("CALIBRATE_SENSOR", setting)
+    monkeypatch.setattr(calibrate, "calibrate", lambda *args, **others: pytest.fail("calibrated"))
+    with pytest.raises(run.SimulationError, match="CALIBRATE_SENSOR"):
+        calibrate.run_calibrate({"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_SEED": "1"}, 3.3, 1.2)
 
 
 # node sets of the code path at code 9 (bits 0 and 3 set), vdd 3.6 v and vddd 1.32 v, with two
@@ -233,3 +302,47 @@ def test_a_start_is_moved_to_the_code_of_its_run():
     assert calibrate.start_at(None, 8, 1.32) is None
     moved = node_values(calibrate.start_at((CODE_9, 9), 8, 1.32))
     assert moved["xbq.xlc0.x"] == 0 and moved["xbq.xlc3.x"] == 3.6
+
+
+def fake_ramp(outcomes, calls):
+    """run.ngspice for the static ramp: writes each log, and the end state where the run passes."""
+    def ngspice(deck, folder, name, minutes=10, pseudo_op=False):
+        calls.append((deck, name))
+        log, error = outcomes[len(calls) - 1]
+        (Path(folder) / f"{name}.log").write_text(log)
+        if error:
+            raise run.SimulationError(f"{name}: {error}; see {name}.log")
+        (Path(folder) / "ramp_state.ic").write_text(".ic v(xbq.vg)=2.5\n")
+        return log
+    return ngspice
+
+
+def ramp_env(folder):
+    return {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": str(folder)}
+
+
+def test_stopped_ramp_runs_again_with_the_wider_ceiling(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(run, "ngspice", fake_ramp(
+        [("doAnalyses: TRAN:  Timestep too small; time = 2.7329e-06\n", "ngspice exited with 1"), ("", None)], calls))
+    start, code = calibrate.ramped_start(ramp_env(tmp_path), 3.0, 1.08)
+    assert [name for _, name in calls] == ["static_ramp_32", "static_ramp_32_10n"]
+    assert "tran 1n 4e-06 0 5n uic" in calls[0][0] and "tran 1n 4e-06 0 10n uic" in calls[1][0]
+    assert code == 32 and start == [".nodeset v(xbq.vg)=2.5"]
+
+
+def test_ramp_with_another_error_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(run, "ngspice", fake_ramp([("Error: no such model\n", "ngspice exited with 1")], calls))
+    with pytest.raises(run.SimulationError, match="exited"):
+        calibrate.ramped_start(ramp_env(tmp_path), 3.0, 1.08)
+    assert len(calls) == 1
+
+
+def test_ramp_stopped_twice_fails(tmp_path, monkeypatch):
+    calls = []
+    stopped = ("doAnalyses: TRAN:  Timestep too small\n", "ngspice exited with 1")
+    monkeypatch.setattr(run, "ngspice", fake_ramp([stopped, stopped], calls))
+    with pytest.raises(run.SimulationError):
+        calibrate.ramped_start(ramp_env(tmp_path), 3.0, 1.08)
+    assert len(calls) == 2

@@ -94,3 +94,16 @@ def test_harmonics_missing_or_cut_fail():
     cut = "\n".join(line for line in table.splitlines() if not line.startswith(" 3 "))
     with pytest.raises(spiceout.SpiceOutputError):
         spiceout.harmonics(cut)
+
+
+def test_noise_rppd_parts_with_spaces_replace_the_device_line():
+    # the device line of an rppd is not the sum of its parts, as for the mos models
+    text = ("onoise_total = 5.000000e-09\n"
+            "onoise_total_n.xbq.xcore.xdx1.xrnoxp.nr1 = 6.000000e-09\n"
+            "onoise_total_n.xbq.xcore.xdx1.xrnoxp.nr1_body thermal noise = 3.000000e-09\n"
+            "onoise_total_n.xbq.xcore.xdx1.xrnoxp.nr1_body 1/f noise = 4.000000e-09\n"
+            "onoise_total_n.xbq.xcore.xdx1.xrnoxp.nr1_end 1 resistance thermal noise = 0.000000e+00\n")
+    terms = spiceout.noise_terms(text)
+    assert "n.xbq.xcore.xdx1.xrnoxp.nr1" not in terms
+    groups = spiceout.group_noise(terms, {"conveyor1": r"xdx1\."})
+    assert groups["conveyor1"] == pytest.approx(5e-9)
