@@ -67,7 +67,7 @@ def transient_with_retry(make_deck, folder, name):
     """
     spent = 0
     for level in range(len(decks.STEP_CONTROLS)):
-        attempt = name + ("", "_careful", "_fine")[level]
+        attempt = name + ("", "_careful", "_fine", "_finest")[level]
         # the transient starts from zero supply, where the pseudo-transient's point is the trivial one
         try:
             return run.ngspice(make_deck(level), folder, attempt, minutes=90, pseudo_op=True), spent, level

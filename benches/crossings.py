@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LOCKED = "signoff/biquad.toml"
 CROSSED = "benches/crossings.toml"
-BENCHES = ["vg_table", "dxcc_char", "dxcc_step", "vg_loop", "dac_step", "runwin", "levelshift", "replica",
+BENCHES = ["vg_table", "dxcc_char", "dxcc_step", "dxcc_lin", "vg_loop", "dac_step", "runwin", "levelshift", "replica",
            "comparator", "dump"]
 PARALLEL = 3
 MINUTES = 30

@@ -322,6 +322,18 @@ Q fell 3 % with the new conveyor
    the higher Rx, so both capacitors were made 0.85 % smaller (21.1 and 19.3 pF) to centre f0
    at tt again.
 
+BP peak and HP pass-band gains
+   The bench's sensor (1 Mohm parallel 2 pF) is assumed throughout, and C1 is sized with its
+   2 pF on n1. At tt the calibrate bench reads a BP peak gain of -1.02 dB and an HP gain at
+   10 MHz of -1.07 dB. The HP loss is the source capacitance's: it takes its share of the current
+   at n1 above f0, and the source_cap record reads -0.29, -1.07 and -1.83 dB at 0, 2 and 4 pF.
+   The BP peak gain hardly moves with the source (-1.015 to -1.033 dB over 0 to 4 pF), so it is
+   not the source's, as first assumed. With filter_core alone and an ideal vg the first conveyor
+   gave -0.64 dB at 2 pF and at 0 pF, the redesigned one -0.98 dB with the same capacitors and
+   -1.02 dB with C1 and C2 recentred. The BP output is a Z copy of the first conveyor's X
+   current, which also carries the current into the Miller capacitors and the X node; the loss
+   was not split further. f0 moves -2.1 % and Q +2.0 % per pF of source capacitance.
+
 KLU and the degenerated NMOS outputs
    With the new conveyor every calibration transient spent about 200,000 iterations in the
    first 0.55 us of the supply ramp (about 80 a time point) and stopped with a timestep too small
@@ -330,6 +342,17 @@ KLU and the degenerated NMOS outputs
    orientation, its width and its body terminal made no difference. Without KLU a 20 ns ceiling
    stopped at 2.4 us, just after the ramp, at xtrtol 7, 10 and 14. The fast step control is now
    Sparse, xtrtol 14 and a 10 ns ceiling: 76,000 iterations at tt and in tt sample 2.
+
+Calibration transients stop just after the supply ramp
+   At the end of the ramp the filter's integrators come off the rails, and the folding node of
+   the second conveyor's Xp follower (xdx2.fa1) snaps from 1.9 V to 0.6 V as its input pair
+   leaves full steering. In the CI run on d083e01, 12 of the 24 calibration transients stopped
+   there (2.2 to 2.7 us) with the fast step control, and 7 of those again with a 5 ns ceiling;
+   a 1 ns ceiling ran them through at up to 168,713 iterations in all, and CI took 18,701 s of
+   CPU (about 9,400 s on 2 cores, over the 7,200 s allowed). Trapezoidal integration, gmin,
+   reltol, abstol, rshunt and maxord changes did not pass the point at ff_cold; a 2 ns ceiling
+   passed it in all five failing runs tried to 3.2 us, and now comes before the 1 ns one. The
+   start-up snap itself is the conveyor's and is not mended yet.
 
 DAC
 ---

@@ -134,9 +134,11 @@ measurements were read against the plan once more (R11 to R21).
      - The run clock reaches the analog side once during settling instead of four times. A 20 ns
        step ceiling, xtrtol 14 and KLU, one plate select line instead of two and a kick divider
        of 14 units took a transient from 92,362 to about 74,000 iterations and from 500 s to
-       280 to 320 s. A transient that stops on a timestep too small (two samples in twenty, in the
-       supply ramp) runs again with the first step control. The sensor runs ride on the
-       calibrate bench's nominal calibration. The row is still missed (design notes).
+       280 to 320 s. A transient that stops on a timestep too small runs again with finer step
+       ceilings (5, 2 and 1 ns). KLU was dropped with the redesigned conveyor, and the 20 ns
+       ceiling became 10 ns. Half the transients now stop just after the supply ramp, which
+       took CI over its 2-core budget on d083e01. The sensor runs ride on the calibrate bench's
+       nominal calibration. The row is still missed (design notes).
      - calibrate bench prints tran_iterations (row cal_iterations, 45,000 at most); .ci/run
        prints its wall time and its children's CPU time.
      - yes
@@ -197,8 +199,9 @@ measurements were read against the plan once more (R11 to R21).
      - BP peak gain -0.59 dB and HP pass-band gain -1.1 dB at tt: the sensor's 2 pF takes part of
        the current at n1.
      - datasheet
-     - Stated with the source capacitance assumed. f0 moves about -2.2 % and Q about +2.1 % per pF
-       of source capacitance.
+     - Stated with the source capacitance assumed. The HP loss is the source capacitance's; the
+       BP peak loss is not (it stays within 0.02 dB from 0 to 4 pF) and comes from the conveyor
+       (design notes). f0 moves -2.1 % and Q +2.0 % per pF of source capacitance.
      - calibrate prints bp_peak_db and hp_gain_db (10 MHz) at the calibrated code; the
        source_cap bench (make source_cap, outside CI) at 0, 2 and 4 pF, recorded under runs/.
      - yes

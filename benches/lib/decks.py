@@ -72,15 +72,15 @@ xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 
 
 STEP_CONTROLS = ("set xtrtol=14\ntran 1n {stop:.4g} 0 10n", "set xtrtol=7\ntran 1n {stop:.4g} 0 5n",
-                 "set xtrtol=7\ntran 1n {stop:.4g} 0 1n")
+                 "set xtrtol=7\ntran 1n {stop:.4g} 0 2n", "set xtrtol=7\ntran 1n {stop:.4g} 0 1n")
 
 
 def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None, careful=0):
     """Calibration from a supply ramp and reset, the controller running in Icarus through d_cosim.
 
     careful: 0 for the fast step control, 1 for that of every run before the cost was cut
-    (xtrtol 7, 5 ns), 2 for a 1 ns ceiling; each is the next try where the one before stops on a
-    timestep too small.
+    (xtrtol 7, 5 ns), 2 and 3 for 2 and 1 ns ceilings; each is the next try where the one before
+    stops on a timestep too small.
     """
     stop = stop or RESET_RELEASE + 24e-6 + AFTER_DONE
     half = vddd / 2
@@ -116,9 +116,9 @@ aout [{outputs}] [{pins}] logic_out"""
     # a timestep too small at ff_cold, in the supply ramp and again mid-calibration. KLU took 80
     # iterations a time point in the supply ramp with the degenerated conveyor outputs, and a 20 ns
     # ceiling stopped just after the ramp, so neither is used.
-    # the filter's integrators leave the rails just after the ramp, and at ff_cold the folding node of
-    # the second conveyor snaps back there; a 5 ns ceiling stopped on it in two runs of five, 1 ns
-    # passed
+    # the filter's integrators leave the rails just after the ramp, and the folding node of the second
+    # conveyor snaps back there; a 5 ns ceiling stopped on it in 7 of 24 runs, 2 ns passed in the
+    # five runs tried, and 1 ns stays as the last try
     step = STEP_CONTROLS[int(careful)]
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures

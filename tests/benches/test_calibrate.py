@@ -93,7 +93,7 @@ def test_ngspice_clean_run_returns_its_log(tmp_path):
 def test_careful_transient_keeps_the_first_step_control():
     fast = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2)
     careful = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=1)
-    fine = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=2)
+    fine = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=3)
     assert "option klu" not in fast and "tran 1n 2.85e-05 0 10n" in fast and "set xtrtol=14" in fast
     assert "option klu" not in careful and "tran 1n 2.85e-05 0 5n" in careful and "set xtrtol=7" in careful
     assert "tran 1n 2.85e-05 0 1n" in fine and "set xtrtol=7" in fine
@@ -139,10 +139,10 @@ def test_a_second_stop_goes_to_the_finest_step(tmp_path, monkeypatch):
 def test_the_finest_step_stopped_fails(tmp_path, monkeypatch):
     calls = []
     stopped = ("Transient iterations = 100\n", "Timestep too small")
-    monkeypatch.setattr(run, "ngspice", fake_ngspice([stopped, stopped, stopped], calls))
+    monkeypatch.setattr(run, "ngspice", fake_ngspice([stopped] * 4, calls))
     with pytest.raises(run.SimulationError):
         calibrate.transient_with_retry(lambda level: "deck", tmp_path, "cal")
-    assert len(calls) == 3
+    assert [name for _, name in calls] == ["cal", "cal_careful", "cal_fine", "cal_finest"]
 
 
 def test_a_clean_run_is_not_retried(tmp_path, monkeypatch):
