@@ -172,13 +172,15 @@ measurements were read against the plan once more (R11 to R21).
        harmonic of the copy error that unequal PMOS and NMOS ratios give.
      - rows dxcc_copy_ratio (four samples at every corner, 0.2 dB), dxcc_copy_err,
        dxcc_copy_hd2 and dxcc_copy_hd2_mismatch; lp_gain_mismatch (calibrate, four samples at
-       every corner); the planted fault dxcc_copy_length; the 30-sample record (runs/).
+       every corner); the planted fault dxcc_copy_length; the 30-sample record at tt (runs/, LP gain -0.22 to
+       +0.15 dB).
      - yes
    * - R17
      - f0 after calibration read 1.5 to 2.4 % high at every corner.
      - blocks bp_f0
      - k is 10/69 instead of 6/43, which lowers the replica's trip by 1.9 % of f0.
-     - bp_f0 and code_error rows. The 30-sample run is not made yet.
+     - bp_f0 and code_error rows; the 30-sample record at tt (runs/, 0.991 to 1.023 MHz). The
+       run at ff_cold is not made yet.
      - partly
    * - R18
      - Dumping iin into vcm (500 kohm, 20 pF) would lift vcm 0.5 V/us at 10 uA.
