@@ -351,7 +351,8 @@ Calibration transients stop just after the supply ramp
    a 1 ns ceiling ran them through at up to 168,713 iterations in all, and CI took 18,701 s of
    CPU (about 9,400 s on 2 cores, over the 7,200 s allowed). Trapezoidal integration, gmin,
    reltol, abstol, rshunt and maxord changes did not pass the point at ff_cold; a 2 ns ceiling
-   passed it in all five failing runs tried to 3.2 us, and now comes before the 1 ns one. The
+   passed it in all five failing runs tried to 3.2 us, and now comes before the 1 ns one; the
+   whole ff_cold transient at 2 ns took 119,118 iterations against 145,378 at 1 ns. The
    start-up snap itself is the conveyor's and is not mended yet.
 
 DAC
