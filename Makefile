@@ -25,9 +25,10 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 # records outside ci
-# block benches once at the corner crossings
-crossings:
-	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/crossings.py build/crossings/table.md
+# block benches once at the corner crossings; CROSSINGS="dxcc_char overload" runs some of them
+CROSSINGS ?=
+crossings: rtl cells/replica.spice
+	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/crossings.py build/crossings/table.md $(foreach bench,$(CROSSINGS),--bench $(bench))
 
 # f0 and q at tt against 0, 2 and 4 pf at iin
 source_cap: rtl cells/replica.spice

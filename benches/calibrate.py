@@ -19,6 +19,7 @@ NOISE_GROUPS = {
     "conveyor1": r"xcore\.xdx1\.",
     "conveyor2": r"xcore\.xdx2\.",
     "replica": r"xcore\.xrep\.",
+    "gate_filter": r"xcore\.x(rg\d+|cg|ps[12]|pf|rd\d|cd)\b",
     "dac": r"xdac\.",
 }
 # the sensor runs ride on the quiet calibration of the nominal sample, at the corners that
@@ -28,6 +29,15 @@ SENSOR_CASES = {
     "dc": "iin_dc 0 iin dc 10u",
     "ac": "iin_ac 0 iin dc 0 sin(0 10u 200k)",
 }
+# noise is taken at the searched code and the two codes either side of it, where calibration may
+# land, without and with the sensor's 10 uA DC at iin; each figure keeps its worst over the codes
+NOISE_SPAN = 2
+NOISE_CASES = {
+    "": "iin_ac 0 iin dc 0 ac 1",
+    "_dc": "iin_ac 0 iin dc 10u ac 1",
+}
+# figures of every calibration transient of the bench whose worst is printed, the sensor runs included
+WORST_OVER_RUNS = ("tran_iterations", "tran_retried", "fold_excursion_v")
 # step ceilings of the static ramp: one mismatch-free ss_cold run stopped at 2.73 us with trouble at
 # vref under 2, 3 and 5 ns ceilings and passed under 10 ns, so a stopped ramp runs again at 10 ns
 RAMP_CEILINGS = ("5n", "10n")
@@ -96,7 +106,9 @@ def calibrate(env, vdd, vddd, name="cal_tran", source="iin_dc 0 iin dc 0"):
     if not start:
         raise run.SimulationError(f"{name}: the end state holds no node of the ip")
     (folder / f"{name}.nodeset").write_text("\n".join(start) + "\n")
+    fold, _ = decks.fold_excursion(found)
     return {"code": code, "t_cal_us": t_cal, "idd_ma": idd, "vg_tran_v": vg, "tran_retried": retried,
+            "fold_excursion_v": fold,
             "tran_iterations": spent + run.transient_iterations(text), "start": (start, code)}
 
 
@@ -201,7 +213,8 @@ fourier 200k i(vlp)
             "hd3_db": 20 * math.log10(harmonics[3])}
 
 
-def measure_noise(env, vdd, vddd, code, start=None):
+def measure_noise(env, vdd, vddd, code, start=None, source=NOISE_CASES[""], name="static_noise"):
+    """LP output noise at one code, by group of sources, and the dynamic range it leaves."""
     analyses = """\
 hlp nlp 0 vlp 1
 .control
@@ -210,13 +223,51 @@ noise v(nlp) iin_ac dec 50 1k 2meg 1
 setplot noise2
 print all
 .endc"""
-    text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code,
+    text = run.ngspice(decks.static(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd, code, source=source,
                                     analyses=analyses, start=start_at(start, code, vddd)),
-                       env["SIGNOFF_DIR"], "static_noise", minutes=8)
+                       env["SIGNOFF_DIR"], name, minutes=8)
     groups = spiceout.group_noise(spiceout.noise_terms(text), NOISE_GROUPS)
     figures = {"dr_db": 20 * math.log10(10e-6 / math.sqrt(2) / groups["total"]),
                "noise_total_na": groups["total"] * 1e9}
     figures.update({f"noise_{name}_na": value * 1e9 for name, value in groups.items() if name != "total"})
+    return figures
+
+
+def noise_codes(code, span=NOISE_SPAN, lowest=0, highest=63):
+    """The searched code and the codes within span of it, inside the code range."""
+    return [other for other in range(code - span, code + span + 1) if lowest <= other <= highest]
+
+
+def worst_noise(per_code):
+    """The worst of the noise figures over codes: the lowest DR and the highest of each noise term.
+
+    per_code maps a code to the figures of measure_noise; dr_code names the code of the lowest DR.
+    """
+    if not per_code:
+        raise ValueError("no code was measured for noise")
+    names = set(next(iter(per_code.values())))
+    if "dr_db" not in names or any(set(figures) != names for figures in per_code.values()):
+        raise ValueError("the noise figures differ between codes or lack dr_db")
+    worst = {name: max(figures[name] for figures in per_code.values()) for name in names if name != "dr_db"}
+    worst_code = min(per_code, key=lambda code: per_code[code]["dr_db"])
+    worst["dr_db"] = per_code[worst_code]["dr_db"]
+    worst["dr_code"] = worst_code
+    return worst
+
+
+def run_noise(env, vdd, vddd, code, start):
+    """Noise at the searched code and its neighbours, without and with the sensor's DC at iin.
+
+    The case without DC gives dr_db and the noise terms; the DC case the same names with dc_ after
+    the first word (dr_dc_db, noise_dc_total_na, ...).
+    """
+    figures = {}
+    for case, source in NOISE_CASES.items():
+        per_code = {other: measure_noise(env, vdd, vddd, other, start, source=source, name=f"static_noise{case}_{other}")
+                    for other in noise_codes(code)}
+        for name, value in worst_noise(per_code).items():
+            first, rest = name.split("_", 1)
+            figures[f"{first}{case}_{rest}"] = value
     return figures
 
 
@@ -233,7 +284,8 @@ def run_calibrate(env, vdd, vddd):
     searched, _ = search_code(env, vdd, vddd, start=result["start"],
                               known={other: figures["f0_mhz"] for other, figures in measured.items()},
                               first=tuple(sorted(first)))
-    figures = {name: result[name] for name in ("code", "t_cal_us", "idd_ma", "vg_tran_v", "tran_iterations", "tran_retried")}
+    figures = {name: result[name] for name in ("code", "t_cal_us", "idd_ma", "vg_tran_v", "tran_iterations", "tran_retried",
+                                               "fold_excursion_v")}
     figures.update(measured[code])
     figures["f0_uncal_mhz"] = measured[RESET_CODE]["f0_mhz"]
     figures["code_margin"] = min(code, 63 - code)
@@ -242,7 +294,8 @@ def run_calibrate(env, vdd, vddd):
     figures["code_error_abs"] = abs(code - searched)
     if env["SIGNOFF_CORNER"] in SENSOR_CORNERS and not env["SIGNOFF_SEED"] and sensor:
         shifts = sensor_shifts(env, vdd, vddd, result)
-        figures["tran_iterations"] = max(figures["tran_iterations"], shifts.pop("tran_iterations"))
+        for name in WORST_OVER_RUNS:
+            figures[name] = max(figures[name], shifts.pop(name))
         figures.update(shifts)
     return figures
 
@@ -264,7 +317,8 @@ def sensor_shifts(env, vdd, vddd, quiet):
         codes[case] = loaded["code"]
         figures[f"code_{case}"] = loaded["code"]
         figures[f"code_shift_{case}"] = abs(loaded["code"] - quiet["code"])
-        figures["tran_iterations"] = max(figures.get("tran_iterations", 0), loaded["tran_iterations"])
+        for name in WORST_OVER_RUNS:
+            figures[name] = max(figures.get(name, 0), loaded[name])
     distinct = sorted(set(codes.values()))
     measured = measure_ac(env, vdd, vddd, distinct, "static_sensor", start=quiet["start"])
     for case in SENSOR_CASES:
@@ -335,7 +389,7 @@ def main(mode):
         code, found = search_code(env, vdd, vddd, start=start)
         figures = {"code": code, "f0_search_mhz": found[code]}
         figures.update(measure_thd(env, vdd, vddd, code, start) if mode == "thd" else
-                       measure_noise(env, vdd, vddd, code, start))
+                       run_noise(env, vdd, vddd, code, start))
     else:
         raise SystemExit(f"unknown mode {mode}")
     for name, value in figures.items():

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LOCKED = "signoff/biquad.toml"
 CROSSED = "benches/crossings.toml"
 BENCHES = ["vg_table", "dxcc_char", "dxcc_step", "dxcc_lin", "vg_loop", "dac_step", "runwin", "levelshift", "replica",
-           "comparator", "dump"]
+           "comparator", "dump", "overload"]
 PARALLEL = 3
 MINUTES = 30
 
@@ -174,12 +174,13 @@ def main():
     parser = argparse.ArgumentParser(description="run the block benches at the corner crossings")
     parser.add_argument("table", type=Path, help="markdown file for the table")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings", help="folder for the runs")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="run this bench only (repeatable)")
     args = parser.parse_args()
     signoff = os.environ.get("SIGNOFF", "signoff")
     configs = {path: read_config(path) for path in {crossing.config for crossing in CROSSINGS}}
 
     # runs, three at a time
-    points = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    points = [(bench, crossing) for bench in args.bench or BENCHES for crossing in CROSSINGS]
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         started = {point: pool.submit(simulate, signoff, *point, configs[point[1].config], args.out.resolve())
                    for point in points}

@@ -23,17 +23,25 @@ rb5 d5 b5 1k
 
 xdac vref vcm b0 b1 b2 b3 b4 b5 rst vg vdd 0 ib dac
 
-* gates of the eight resistor halves, channels at vcm
+* gates of the eight resistor halves, channels at vcm, the filter's four behind the gate
+* filter with its pair open as through the sar
 vch ch 0 1.2
-xr1a ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
-xr1b ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
-xr2a ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
-xr2b ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep1 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep2 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep3 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep4 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr1a ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr1b ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr2a ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr2b ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xwire vg 0 cparasitic c=100f
+xwiref vgf 0 cparasitic c=50f
+xrg vg vgf 0 rppd w=0.5u l=7776u
+xcg vgf 0 cap_cmim w=81.65u l=81.65u
+vhen hen 0 {vdd}
+xps1 gmid hen vg vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpf gmid hen vg vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xps2 vgf 0 gmid vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vcm runs to the gates of both conveyors
 xvcmgate1 0 vcm 0 0 sg13_hv_nmos w=10u l=1u ng=1 as=4.8p ad=4.8p ps=21u pd=21u

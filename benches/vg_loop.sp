@@ -26,75 +26,98 @@ rb5 d5 b5 1k
 
 xdac vref vcm b0 b1 b2 b3 b4 b5 rst vg vdd 0 ib dac
 
-* gates of the four filter halves and the four replica halves, channels at vcm
+* the replica's halves on vg, the filter's behind the gate filter, channels at vcm
 vch ch 0 1.2
-xr1a ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
-xr1b ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
-xr2a ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
-xr2b ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep1 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep2 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep3 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xrep4 ch vg ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr1a ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr1b ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr2a ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
+xr2b ch vgf ch 0 sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20u pd=20u
 xwire vg 0 cparasitic c=100f
+xwiref vgf 0 cparasitic c=50f
+
+* gate filter and its switches as in filter_core, gates set per state below
+xrg vg vgf 0 rppd w=0.5u l=7776u
+xcg vgf 0 cap_cmim w=81.65u l=81.65u
+vhen hen 0 0
+vlate late 0 0
+vfast hvcmb 0 {vdd}
+xps1 gmid hen vg vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpf gmid hvcmb vg vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xps2 vgf late gmid vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-* codes 32, 4 and 59: the reset code and both ends of the allowed range
+* the gate filter shorted by its pair, as after reset and just after done, then in circuit
+* as through the sar and after that; each at codes 32, 4 and 59
+* results cross plots as variables, because every ac run opens a new plot
 let vhigh = @vsup[dc]
 set hi = $&vhigh
-ac dec 40 1k 1g
-let h = v(vg)/v(xdac.vin)
-let loop = h/(1-h)
-let loopmag = abs(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf32 when loopmag=1 fall=1
-meas ac ph32 find loopph when loopmag=1 fall=1
-set p32 = $&ph32
-set u32 = $&ugf32
-alter vb2 dc=$hi
-alter vb5 dc=0
-ac dec 40 1k 1g
-let h = v(vg)/v(xdac.vin)
-let loop = h/(1-h)
-let loopmag = abs(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf4 when loopmag=1 fall=1
-meas ac ph4 find loopph when loopmag=1 fall=1
-set p4 = $&ph4
-set u4 = $&ugf4
-alter vb0 dc=$hi
-alter vb1 dc=$hi
-alter vb2 dc=0
-alter vb3 dc=$hi
-alter vb4 dc=$hi
-alter vb5 dc=$hi
-ac dec 40 1k 1g
-let h = v(vg)/v(xdac.vin)
-let loop = h/(1-h)
-let loopmag = abs(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf59 when loopmag=1 fall=1
-meas ac ph59 find loopph when loopmag=1 fall=1
-set p59 = $&ph59
-set u59 = $&ugf59
-let pm4 = 180 + $p4
-let pm32 = 180 + $p32
-let pm59 = 180 + $p59
-print pm4 pm32 pm59
-let pm_deg = pm32
-if pm4 < pm_deg
-  let pm_deg = pm4
+foreach state 0 1
+  if $state = 1
+    alter vlate dc=$hi
+  end
+
+  alter vb0 dc=0
+  alter vb1 dc=0
+  alter vb2 dc=0
+  alter vb3 dc=0
+  alter vb4 dc=0
+  alter vb5 dc=$hi
+  ac dec 40 1k 1g
+  let h = v(vg)/v(xdac.vin)
+  let loop = h/(1-h)
+  let loopmag = abs(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac ugf32 when loopmag=1 fall=1
+  meas ac ph32 find loopph when loopmag=1 fall=1
+  set p32 = $&ph32
+  set u32 = $&ugf32
+
+  alter vb2 dc=$hi
+  alter vb5 dc=0
+  ac dec 40 1k 1g
+  let h = v(vg)/v(xdac.vin)
+  let loop = h/(1-h)
+  let loopmag = abs(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac ugf4 when loopmag=1 fall=1
+  meas ac ph4 find loopph when loopmag=1 fall=1
+  set p4 = $&ph4
+  set u4 = $&ugf4
+
+  alter vb0 dc=$hi
+  alter vb1 dc=$hi
+  alter vb2 dc=0
+  alter vb3 dc=$hi
+  alter vb4 dc=$hi
+  alter vb5 dc=$hi
+  ac dec 40 1k 1g
+  let h = v(vg)/v(xdac.vin)
+  let loop = h/(1-h)
+  let loopmag = abs(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac ugf59 when loopmag=1 fall=1
+  meas ac ph59 find loopph when loopmag=1 fall=1
+
+  let pm4 = 180 + $p4
+  let pm32 = 180 + $p32
+  let pm59 = 180 + ph59
+  print pm4 pm32 pm59
+  let pm_least = min(pm4, min(pm32, pm59))
+  let ugf_least = min($u4, min($u32, ugf59))/1e6
+  set pm$state = $&pm_least
+  set ugf$state = $&ugf_least
 end
-if pm59 < pm_deg
-  let pm_deg = pm59
-end
-let ugf_mhz = $u32/1e6
-if $u4/1e6 < ugf_mhz
-  let ugf_mhz = $u4/1e6
-end
-if $u59/1e6 < ugf_mhz
-  let ugf_mhz = $u59/1e6
-end
+
+let pm_bypassed_deg = $pm0
+let pm_filtered_deg = $pm1
+let pm_deg = min(pm_bypassed_deg, pm_filtered_deg)
+let ugf_mhz = min($ugf0, $ugf1)
+print pm_bypassed_deg
+print pm_filtered_deg
 print pm_deg
 print ugf_mhz
 .endc

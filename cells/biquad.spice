@@ -5,7 +5,7 @@
 + tap0 tap1 tap2 tap3 tap4 arm cclk cmp vdd vddd vss
 
 xcore iin dump ilp ibp ihp ilp2 vg vcm ib1 ib2 ca cb hsmp htap0 htap1 htap2 htap3 htap4
-+ run hen enb vdd vss filter_core
++ run hen enb hvcmb vdd vss filter_core
 xdac vref vcm hc0 hc1 hc2 hc3 hc4 hc5 hvcm vg vdd vss ib_dac dac
 xbias ibias ib1 ib2 ib_dac ib_dump vdd vss bias
 xcmp ca cb hcclk cmp vdd vddd vss comparator

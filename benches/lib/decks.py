@@ -20,6 +20,9 @@ SOURCE_CAP = 2e-12
 # hp pass band, a decade above f0 where the ideal response lies within 0.05 db of its limit
 HP_PASSBAND = 10e6
 
+# folding nodes of both conveyors, watched for the snap after the supply ramp
+FOLD_NODES = [f"xbq.xcore.xdx{conveyor}.{node}" for conveyor in (1, 2) for node in ("fa1", "fa2", "fb1", "fb2")]
+
 CONTROLS = ["rclk", "done", "cclk", "arm", "tap4", "tap3", "tap2", "tap1", "tap0",
             "smp", "en", "vcm_fast", "c5", "c4", "c3", "c2", "c1", "c0"]
 
@@ -103,6 +106,7 @@ actrl [cmp_d rst_n_d clk_d] [{outputs}] ctrl
 aout [{outputs}] [{pins}] logic_out"""
     measures = f"""\
 .save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup) v(xbq.vg) v(xbq.vcm) v(cmp)
+.save {" ".join(f"v({node})" for node in FOLD_NODES)}
 .meas tran t_done when v(done)={half} rise=1
 .meas tran t_cal_us param='(t_done-{RESET_RELEASE})*1e6'
 .meas tran idd_avg avg i(vsup) from={stop - 1e-6:.4g} to={stop:.4g}
@@ -110,7 +114,7 @@ aout [{outputs}] [{pins}] logic_out"""
 """ + "\n".join(f".meas tran bit{index} find v(c{index}) at={stop - 20e-9:.5g}" for index in range(6)) + f"""
 .meas tran vg_tran_v find v(xbq.vg) at={stop - 20e-9:.5g}
 .meas tran vcm_tran_v find v(xbq.vcm) at={stop - 20e-9:.5g}
-"""
+""" + fold_measures(RAMP, stop)
     # XSPICE lowers trtol to 1 for the whole circuit; xtrtol 14 (twice the analog default) and a
     # 10 ns ceiling cost about as many iterations as 7 and 5 ns less a fifth. reltol 3e-4 stops on
     # a timestep too small at ff_cold, in the supply ramp and again mid-calibration. KLU took 80
@@ -124,6 +128,42 @@ aout [{outputs}] [{pins}] logic_out"""
             + circuit(source, supply, clock, controls) + measures
             + ".control\nset num_threads=1\n" + step.format(stop=stop) + "\n"
             + f"rusage all\nwrnodev {END_STATE}\n.endc\n.end\n")
+
+
+def fold_label(node):
+    """Measure name of a folding node: xbq.xcore.xdx2.fa1 gives fold_dx2_fa1."""
+    conveyor, name = node.split(".")[-2:]
+    return f"fold_{conveyor.removeprefix('x')}_{name}"
+
+
+def fold_measures(start, stop):
+    """Highest, lowest and final level of each folding node from start to the end of the run."""
+    lines = []
+    for node in FOLD_NODES:
+        label = fold_label(node)
+        lines += [f".meas tran {label}_max max v({node}) from={start:.4g} to={stop:.5g}",
+                  f".meas tran {label}_min min v({node}) from={start:.4g} to={stop:.5g}",
+                  f".meas tran {label}_end find v({node}) at={stop - 20e-9:.5g}"]
+    return "\n".join(lines) + "\n"
+
+
+def fold_excursion(found):
+    """Largest excursion of any folding node from its final, resting level: (volts, node label).
+
+    found holds each node's _max, _min and _end measures; a missing one is an error.
+    """
+    worst = None
+    for node in FOLD_NODES:
+        label = fold_label(node)
+        high, low, end = (found.get(f"{label}_{part}") for part in ("max", "min", "end"))
+        if None in (high, low, end):
+            raise ValueError(f"the run printed no range for {label}")
+        if not low <= end <= high:
+            raise ValueError(f"{label} ends at {end:g} V, outside its own range {low:g} to {high:g} V")
+        excursion = max(high - end, end - low)
+        if worst is None or excursion > worst[0]:
+            worst = (excursion, label)
+    return worst
 
 
 # pins of the ip that the bench drives through an impedance; the operating point search runs away

@@ -202,7 +202,7 @@ def fake_static(measured_runs):
 def quiet_calibration(code):
     return lambda env, vdd, vddd, **others: {
         "code": code, "t_cal_us": 23.0, "idd_ma": 0.5, "vg_tran_v": 2.0, "tran_iterations": 70000,
-        "tran_retried": 0, "start": (["transient end"], code)}
+        "tran_retried": 0, "fold_excursion_v": 0.05, "start": (["transient end"], code)}
 
 
 @pytest.mark.parametrize("code, codes", [(28, (28, 32, 27, 29)), (31, (31, 32, 30)), (33, (33, 32, 34)),
@@ -233,7 +233,7 @@ def test_sensor_runs_follow_their_switch(monkeypatch, setting, sensor_runs):
     calls = []
     monkeypatch.setattr(calibrate, "measure_ac", fake_static([]))
     monkeypatch.setattr(calibrate, "calibrate", quiet_calibration(28))
-    monkeypatch.setattr(calibrate, "sensor_shifts", lambda *args: calls.append(args) or {"tran_iterations": 1})
+    monkeypatch.setattr(calibrate, "sensor_shifts", lambda *args: calls.append(args) or {"tran_iterations": 1, "tran_retried": 0, "fold_excursion_v": 0.0})
     if setting is None:
         monkeypatch.delenv("CALIBRATE_SENSOR", raising=False)
     else:
@@ -346,3 +346,119 @@ def test_ramp_stopped_twice_fails(tmp_path, monkeypatch):
     with pytest.raises(run.SimulationError):
         calibrate.ramped_start(ramp_env(tmp_path), 3.0, 1.08)
     assert len(calls) == 2
+
+
+def test_sensor_runs_pass_their_worst_to_the_bench(monkeypatch):
+    monkeypatch.setattr(calibrate, "measure_ac", fake_static([]))
+    monkeypatch.setattr(calibrate, "calibrate", quiet_calibration(28))
+    monkeypatch.setattr(calibrate, "sensor_shifts",
+                        lambda *args: {"tran_iterations": 90000, "tran_retried": 2, "fold_excursion_v": 0.01})
+    monkeypatch.setenv("CALIBRATE_SENSOR", "on")
+    figures = calibrate.run_calibrate({"SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": ""}, 3.3, 1.2)
+    assert (figures["tran_iterations"], figures["tran_retried"]) == (90000, 2)
+    assert figures["fold_excursion_v"] == 0.05
+
+
+def test_sensor_shifts_keep_the_worst_of_their_runs(monkeypatch):
+    runs = {"cal_dc": {"code": 28, "tran_iterations": 50000, "tran_retried": 1, "fold_excursion_v": 0.4},
+            "cal_ac": {"code": 29, "tran_iterations": 60000, "tran_retried": 0, "fold_excursion_v": 0.1}}
+    monkeypatch.setattr(calibrate, "calibrate", lambda env, vdd, vddd, name, source: runs[name])
+    monkeypatch.setattr(calibrate, "measure_ac", fake_static([]))
+    quiet = {"code": 28, "start": (["transient end"], 28)}
+    figures = calibrate.sensor_shifts({}, 3.3, 1.2, quiet)
+    assert (figures["tran_iterations"], figures["tran_retried"], figures["fold_excursion_v"]) == (60000, 1, 0.4)
+    assert (figures["code_shift_dc"], figures["code_shift_ac"]) == (0, 1)
+
+
+def fold_found(levels):
+    """Measures of every folding node from {label: (max, min, end)}, 0.5 V flat where not given."""
+    found = {}
+    for node in decks.FOLD_NODES:
+        label = decks.fold_label(node)
+        high, low, end = levels.get(label, (0.5, 0.5, 0.5))
+        found.update({f"{label}_max": high, f"{label}_min": low, f"{label}_end": end})
+    return found
+
+
+def test_fold_labels_name_conveyor_and_node():
+    assert decks.fold_label("xbq.xcore.xdx2.fa1") == "fold_dx2_fa1"
+    assert len({decks.fold_label(node) for node in decks.FOLD_NODES}) == 8
+
+
+def test_fold_excursion_is_taken_from_the_resting_level():
+    # a rise of 1.6 v above a 0.58 v rest, and a dip of 0.1 v below it
+    found = fold_found({"fold_dx2_fa1": (2.18, 0.48, 0.58)})
+    assert decks.fold_excursion(found) == (pytest.approx(1.60), "fold_dx2_fa1")
+    found = fold_found({"fold_dx1_fb2": (0.60, 0.20, 0.55)})
+    assert decks.fold_excursion(found) == (pytest.approx(0.35), "fold_dx1_fb2")
+
+
+@pytest.mark.parametrize("first, second", [("fold_dx1_fa1", "fold_dx2_fb2"), ("fold_dx2_fb2", "fold_dx1_fa1")])
+def test_fold_excursion_keeps_the_worst_node(first, second):
+    found = fold_found({first: (0.75, 0.5, 0.5), second: (0.5, 0.2, 0.5)})
+    assert decks.fold_excursion(found) == (pytest.approx(0.3), second)
+
+
+def test_fold_excursion_without_a_node_fails():
+    found = fold_found({})
+    del found["fold_dx1_fb1_min"]
+    with pytest.raises(ValueError, match="fold_dx1_fb1"):
+        decks.fold_excursion(found)
+
+
+def test_fold_excursion_with_an_end_outside_its_range_fails():
+    with pytest.raises(ValueError, match="fold_dx1_fa2"):
+        decks.fold_excursion(fold_found({"fold_dx1_fa2": (0.6, 0.5, 0.7)}))
+
+
+def test_calibration_transient_watches_every_folding_node_after_the_ramp():
+    deck = decks.transient("h.spice", "n.spice", "./cal_ctrl.vvp", 3.3, 1.2)
+    for node in decks.FOLD_NODES:
+        label = decks.fold_label(node)
+        assert f"v({node})" in deck.split(".save v(done)")[1].split(".meas")[0]
+        assert f".meas tran {label}_max max v({node}) from=2e-06" in deck
+
+
+def test_noise_codes_span_two_either_side_inside_the_range():
+    assert calibrate.noise_codes(28) == [26, 27, 28, 29, 30]
+    assert calibrate.noise_codes(1) == [0, 1, 2, 3]
+    assert calibrate.noise_codes(63) == [61, 62, 63]
+
+
+def noise_figures(dr, conveyor):
+    return {"dr_db": dr, "noise_total_na": 10e-6 / 2 ** 0.5 / 10 ** (dr / 20) * 1e9, "noise_conveyor1_na": conveyor}
+
+
+@pytest.mark.parametrize("order", [(54, 56), (56, 54)])
+def test_worst_noise_takes_the_lowest_dr_and_the_highest_terms(order):
+    measured = {54: noise_figures(58.32, 5.1), 56: noise_figures(58.25, 4.9)}
+    worst = calibrate.worst_noise({code: measured[code] for code in order})
+    assert worst["dr_db"] == 58.25 and worst["dr_code"] == 56
+    assert worst["noise_conveyor1_na"] == 5.1
+    assert worst["noise_total_na"] == pytest.approx(8.65, abs=0.01)
+
+
+def test_worst_noise_of_nothing_or_of_unequal_figures_fails():
+    with pytest.raises(ValueError):
+        calibrate.worst_noise({})
+    with pytest.raises(ValueError):
+        calibrate.worst_noise({54: noise_figures(58.3, 5.1), 55: {"dr_db": 58.0}})
+    with pytest.raises(ValueError):
+        calibrate.worst_noise({54: {"noise_total_na": 8.0}})
+
+
+def test_noise_runs_every_code_in_both_cases(monkeypatch):
+    calls = []
+
+    def measure_noise(env, vdd, vddd, code, start=None, source="", name=""):
+        calls.append((code, source, name))
+        dc = "10u" in source
+        return noise_figures(60.0 - abs(code - 30) * 0.1 - (1.0 if dc else 0.0), 4.0 + (0.2 if dc else 0.0))
+
+    monkeypatch.setattr(calibrate, "measure_noise", measure_noise)
+    figures = calibrate.run_noise({}, 3.0, 1.08, 30, start=None)
+    assert sorted(code for code, _, _ in calls) == sorted([28, 29, 30, 31, 32] * 2)
+    assert len({name for _, _, name in calls}) == 10
+    assert figures["dr_db"] == pytest.approx(59.8) and figures["dr_dc_db"] == pytest.approx(58.8)
+    assert figures["dr_code"] in (28, 32) and figures["noise_dc_conveyor1_na"] == pytest.approx(4.2)
+    assert figures["noise_conveyor1_na"] == pytest.approx(4.0)
