@@ -64,7 +64,8 @@ xcap cx 0 cap_cmim w=115.47u l=115.47u
 .control
 tran 0.2n 8u 0 2n
 
-* 1-code steps across the msb, then 32-code steps, each settled to 0.05% of its step
+* 1-code steps across the msb, settled to 0.05% of the step; 32-code steps (16 to 48 and back),
+* settled to a quarter code as the sar needs before the run window
 meas tran v31 find v(vg) at=2.99u
 meas tran v32 find v(vg) at=3.99u
 meas tran v31b find v(vg) at=4.99u
@@ -73,8 +74,8 @@ meas tran v48 find v(vg) at=6.99u
 meas tran v16b find v(vg) at=7.99u
 let tol_up1 = 5e-4*abs(v32 - v31)
 let tol_dn1 = 5e-4*abs(v31b - v32)
-let tol_up32 = 5e-4*abs(v48 - v16)
-let tol_dn32 = 5e-4*abs(v16b - v48)
+let tol_up32 = 0.25*abs(v48 - v16)/32
+let tol_dn32 = 0.25*abs(v16b - v48)/32
 let err_up1 = abs(v(vg) - v32) - tol_up1
 let err_dn1 = abs(v(vg) - v31b) - tol_dn1
 let err_up32 = abs(v(vg) - v48) - tol_up32

@@ -3,13 +3,13 @@ runwin: run window against one clock period, and its edges at the switch gates
 vsup vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* 4 MHz clock from the controller's clock pad, 2 ns edges, 1 kohm, through a level shifter
-vclk clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
+* run clock and arm as the controller gives them, 2 ns edges through 1 kohm and a level shifter
+* each: the run clock rises one period before arm, and falls half a period before arm falls
+vclk clk_src 0 pwl(0 0 1000n 0 1002n {vddd} 1375n {vddd} 1377n 0)
 rclk clk_src clk_lv 1k
 xlsclk clk_lv clk_hv clk_hvb vddd vdd 0 levelshift
 
-* arm: high for one period from a falling clock edge, from 1.2 V logic through its own shifter
-varm arm_src 0 pulse(0 {vddd} 1000n 2n 2n 248n 1500n)
+varm arm_src 0 pwl(0 0 1250n 0 1252n {vddd} 1500n {vddd} 1502n 0)
 rarm arm_src arm_lv 1k
 xlsarm arm_lv arm_hv arm_hvb vddd vdd 0 levelshift
 
@@ -22,10 +22,6 @@ xwr run 0 cparasitic c=50f
 xg3 0 runb 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xg4 0 runb 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xwrb runb 0 cparasitic c=50f
-
-* Start the flip-flop cleared: a failed operating point would leave it metastable.
-* The clock also loads arm = 0 four times before the window.
-.ic v(xwin.m1)=0 v(xwin.s1)={vdd} v(run)=0 v(runb)={vdd}
 
 .tran 10p 1600n
 
@@ -42,7 +38,7 @@ xwrb runb 0 cparasitic c=50f
 
 * runb against run, and the shifted clock's own edge
 .meas tran runb_skew trig v(run) val='vdd/2' rise=1 td=500n targ v(runb) val='vdd/2' fall=1 td=500n
-.meas tran clk_rise trig v(clk_hv) val='0.1*vdd' rise=4 targ v(clk_hv) val='0.9*vdd' rise=4
+.meas tran clk_rise trig v(clk_hv) val='0.1*vdd' rise=1 targ v(clk_hv) val='0.9*vdd' rise=1
 .meas tran runb_skew_ns param='abs(runb_skew)*1e9'
 .meas tran clk_rise_ns param='clk_rise*1e9'
 .meas tran run_low max v(run) from=1450n to=1600n

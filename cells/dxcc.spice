@@ -16,6 +16,18 @@ xwb2 vbnc vss cparasitic c=20f
 xwb3 vbpc vss cparasitic c=20f
 xwb4 ib vss cparasitic c=20f
 
+* folding cascode bias
+* Each folding node rests a resistor drop below pbf, the source of a copy of the clamps, so the
+* clamps' margin tracks the pmos threshold. The gates of the nmos outputs, which are the drains of
+* the folding cascodes, track it too and keep 0.16 to 0.3 v across those cascodes.
+xpbf tbf ib vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 ua
+xrbfa tbf vbnf vss rppd w=1u l=300u $ 78 kohm, xp folding nodes 0.2 v below pbf
+xrbfb vbnf vbnfb vss rppd w=1u l=160u $ 42 kohm, xn folding nodes 0.06 v lower again for less clamp leakage
+xnbf vbnfb tbf pbf vss sg13_hv_nmos w=18u l=0.5u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ density of xncb1, gate above the resistors
+xppf vss vss pbf pbf sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ clamp replica, well at source
+xwb7 vbnf vss cparasitic c=20f
+xwb8 vbnfb vss cparasitic c=20f
+
 * class-ab stacks, shared by both output stages
 xpabn vabn ib vdd vdd sg13_hv_pmos w=1.75u l=2u ng=1 as=0.6p ad=0.6p ps=4.18u pd=4.18u $ 1.75 ua
 xnabn2 vabn vabn xabn vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the floating nmos
@@ -38,14 +50,21 @@ xnka1 fa1 vbn ra1 vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u p
 xra1 ra1 vss vss rppd w=2.67u l=184u $ degeneration for low sink noise
 xnka2 fa2 vbn ra2 vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as xnka1
 xra2 ra2 vss vss rppd w=2.67u l=184u
-xnca1 pa1 vbnc fa1 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
-xnca2 na vbnc fa2 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
+xnca1 pa1 vbnf fa1 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
+xnca2 na vbnf fa2 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
 xpma1 ta1 pa1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror, short for a fast pole in the folded branch
 xpma2 ta2 pa1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output
 xpca1 pa1 vbpc ta1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xpca2 pa vbpc ta2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xnfa pa vabn na vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ floating class-ab control, wide to tie pa to na at high frequency
 xpfa na vabp pa pa sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ floating class-ab control
+
+* folding node clamps
+* The 24 ua tail can steer 8 ua more into a folding node than its sink takes, which cuts off the
+* cascode. A clamp's leakage at rest shunts the folding node and takes away the cascode's gain,
+* so the clamps stay small: 0.12 ua at rest at ss_hot, 0.22 ua at ff and 85 c.
+xpka1 vss vss fa1 fa1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xppf
+xpka2 vss vss fa2 fa2 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * xp output and its zp, zo copies
 xpoxp uxp pa sxpoxp sxpoxp sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 7 ua quiescent; 25 um2 and degenerated for flicker and matching
@@ -93,14 +112,20 @@ xnkb1 fb1 vbn rb1 vss sg13_hv_nmos w=52u l=1u ng=1 as=17.68p ad=17.68p ps=104.7u
 xrb1 rb1 vss vss rppd w=8.67u l=184u
 xnkb2 fb2 vbn rb2 vss sg13_hv_nmos w=52u l=1u ng=1 as=17.68p ad=17.68p ps=104.7u pd=104.7u $ as xnkb1
 xrb2 rb2 vss vss rppd w=8.67u l=184u
-xncb1 pb1 vbnc fb1 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
-xncb2 nb vbnc fb2 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
+xncb1 pb1 vbnfb fb1 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
+xncb2 nb vbnfb fb2 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
 xpmb1 tb1 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror, short as xpma1
 xpmb2 tb2 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output
 xpcb1 pb1 vbpc tb1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xpcb2 pb vbpc tb2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xnfb pb vabn nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ floating class-ab control
 xpfb nb vabp pb pb sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ floating class-ab control
+
+* folding node clamps
+* Both tails can steer 44 ua into one sink. A clamp that held that within 0.3 v would leak enough
+* at ff and 85 c to cut the y range below 150 mv, so these limit the rise to about 0.55 v.
+xpkb1 vss vss fb1 fb1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 36 na at rest at ss_hot, 0.1 ua at ff and 85 c
+xpkb2 vss vss fb2 fb2 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * xn output and its zn copy
 xpoxn uxn pb sxpoxn sxpoxn sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ as xpoxp
@@ -122,6 +147,14 @@ xccbp xn kbp cap_cmim w=23.09u l=23.09u $ 0.8 pf: the xn loop has the slower fol
 xrzbp kbp pb vss rppd w=1u l=57.7u $ 15 kohm
 xccbn xn kbn cap_cmim w=23.09u l=23.09u $ 0.8 pf
 xrzbn kbn nb vss rppd w=1u l=57.7u $ 15 kohm
+
+* y clamp
+* In an overload at iin the capacitor on y charges towards the rail once the x outputs clip, and
+* the filter took an extra microsecond to come back. The clamp conducts once y - xn passes |vtp|,
+* with y 0.3 to 0.4 v above vcm, and is off at rest where y = xn. Its gate reaches xn through
+* 100 kohm, because its gate capacitance coupled y into xn and raised the xn overshoot to 11 %.
+xryc xn gyc vss rppd w=1u l=385u $ 100 kohm
+xpyc vss gyc y y sg13_hv_pmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ takes the 60 ua of the other conveyor's z output
 
 * long output nets
 xwxp xp vss cparasitic c=20f

@@ -7,6 +7,26 @@ UNITS_REST = 6     # dv minus the threshold kick
 UNIT = "w=2u l=2.12u"  # 306 ohm, so that dv stays where 69 units of 31 ohm put it
 
 
+def junction(width):
+    """Drain and source areas of a single-finger device of width um, 0.34 um diffusion."""
+    area = round(width * 0.34, 3)
+    perimeter = round(2 * (width + 0.34), 2)
+    return f"as={area:g}p ad={area:g}p ps={perimeter:g}u pd={perimeter:g}u"
+
+
+def nand(tag, out, a, b, width_n, width_p, note=""):
+    """Two-input nand on vdd: series nmos from out, parallel pmos."""
+    lines = [
+        f"xn{tag}a {out} {a} s{tag} vss sg13_hv_nmos w={width_n}u l=0.45u ng=1 {junction(width_n)}",
+        f"xn{tag}b s{tag} {b} vss vss sg13_hv_nmos w={width_n}u l=0.45u ng=1 {junction(width_n)}",
+        f"xp{tag}a {out} {a} vdd vdd sg13_hv_pmos w={width_p}u l=0.45u ng=1 {junction(width_p)}",
+        f"xp{tag}b {out} {b} vdd vdd sg13_hv_pmos w={width_p}u l=0.45u ng=1 {junction(width_p)}",
+    ]
+    if note:
+        lines[0] += f"    {note}"
+    return lines
+
+
 def chain(top, bottom, count, tag):
     nodes = [top] + [f"{tag}{index}" for index in range(1, count)] + [bottom]
     return [f"xu{tag}{index} {nodes[index]} {nodes[index + 1]} vss rppd {UNIT}" for index in range(count)]
@@ -24,7 +44,7 @@ def netlist():
         "xcb cb bb cap_cmim w=74.3u l=74.3u",
         "",
         "* top switches to the filter's resistor midpoints",
-        "xta ca smp m1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.0p ad=3.0p ps=16u pd=16u    ; ~250 ohm, settles 8 pf in two periods",
+        "xta ca smp m1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.0p ad=3.0p ps=16u pd=16u    ; ~250 ohm, small beside the 4 kohm of m1",
         "xtb cb smp m2 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.0p ad=3.0p ps=16u pd=16u",
         "",
         "* top plates parked at vss after done, so that no node floats",
@@ -38,16 +58,33 @@ def netlist():
         "xr3 r3 vg r4 vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u",
         "xr4 r4 vg cb vss sg13_hv_nmos w=9.5u l=4u ng=1 as=4.56p ad=4.56p ps=20.0u pd=20.0u",
         "",
+        "* The shared tap closes only once smp is low, so the kick can share the edge that opens the",
+        "* top switches. run holds the plates on the shared tap and the threshold taps open, so the",
+        "* threshold select can arrive during the run and the threshold kick follows its end.",
+        f"xismp smpl smp vss vss sg13_hv_nmos w=2u l=0.45u ng=1 {junction(2)}     ; strong pull-down: smpl rises only once the top switches are off",
+        f"xipsmp smpl smp vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 {junction(1)}",
+        f"xirun runl run vss vss sg13_hv_nmos w=2u l=0.45u ng=1 {junction(2)}     ; as smpl: runl rises only once the run switch is off",
+        f"xiprun runl run vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 {junction(1)}",
+    ]
+    lines += nand("mid", "nmid", "tap2", "smpl", 2, 2, "; drives one gate")
+    lines += nand("gmid", "gmid", "nmid", "runl", 4, 4, "; (tap2 and not smp) or run, into both 36 um switches")
+    for select in (1, 3):
+        lines += nand(f"k{select}", f"nk{select}", f"tap{select}", "runl", 2, 2, "; drives one inverter")
+        lines += [f"xik{select} gk{select} nk{select} vss vss sg13_hv_nmos w=2u l=0.45u ng=1 {junction(2)}    ; into two 8 um switches",
+                  f"xipk{select} gk{select} nk{select} vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1 {junction(5)}"]
+    lines += [
+        "",
         "* bottom-plate switches; only the tap2 pair carries the run current. Plate b sits on the",
         "* mirror image of plate a's tap, so its switch on tap i takes select 4 - i.",
     ]
+    gates = {0: "tap0", 1: "gk1", 2: "gmid", 3: "gk3", 4: "tap4"}
     for plate, node in (("a", "ba"), ("b", "bb")):
         for index in range(5):
-            select = index if plate == "a" else 4 - index
+            gate = gates[index if plate == "a" else 4 - index]
             if index == 2:
-                lines.append(f"xs{plate}{index} {node} tap{select} t{index} vss sg13_hv_nmos w=36u l=0.45u ng=4 as=8.6p ad=8.6p ps=44u pd=44u    ; <= 50 ohm")
+                lines.append(f"xs{plate}{index} {node} {gate} t{index} vss sg13_hv_nmos w=36u l=0.45u ng=4 as=8.6p ad=8.6p ps=44u pd=44u    ; <= 50 ohm")
             else:
-                lines.append(f"xs{plate}{index} {node} tap{select} t{index} vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=13u pd=13u")
+                lines.append(f"xs{plate}{index} {node} {gate} t{index} vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=13u pd=13u")
     lines += [
         "",
         "* kick divider, powered only while calibrating",

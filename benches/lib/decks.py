@@ -85,12 +85,20 @@ def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=
     (xtrtol 7, 5 ns), 2 and 3 for 2 and 1 ns ceilings; each is the next try where the one before
     stops on a timestep too small.
     """
-    stop = stop or RESET_RELEASE + 24e-6 + AFTER_DONE
+    # done comes 68.5 clock periods (17.125 us) after reset release
+    stop = stop or RESET_RELEASE + 17.25e-6 + AFTER_DONE
     half = vddd / 2
     supply = f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})\nvlog vddd 0 pwl(0 0 {RAMP} {vddd})"
+    # The 4 MHz clock reaches only the controller, so it is an event-driven oscillator. An analog
+    # pulse source put two breakpoints on every clock edge, which cost about ten time points an
+    # edge whether a control moved or not. The ip still sees every control, rclk included, through
+    # the bridges' 2 ns edges.
     clock = f"""\
-* 4 mhz clock and reset, 2 ns edges
-vclk clk0 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
+* 4 mhz clock, rising at 125 ns and every 250 ns after, and reset with a 2 ns edge
+vclkctl clk_ctl 0 0
+aclk clk_ctl clk_d clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-10
++ fall_delay=1e-10)
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vddd})"""
     outputs = " ".join(f"{name}_d" for name in CONTROLS)
     pins = " ".join(CONTROLS)
@@ -101,7 +109,7 @@ vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vddd})"""
 .model logic_in adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={half:.3f} input_load=1p t_rise=2n t_fall=2n
 .model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
-ain [cmp rst_n clk0] [cmp_d rst_n_d clk_d] logic_in
+ain [cmp rst_n] [cmp_d rst_n_d] logic_in
 actrl [cmp_d rst_n_d clk_d] [{outputs}] ctrl
 aout [{outputs}] [{pins}] logic_out"""
     measures = f"""\

@@ -6,6 +6,8 @@ module tb_cal_ctrl;
     localparam int  DONE_LIMIT    = 160;     // periods from reset release
     localparam real ERROR_LIMIT   = 0.75;    // codes
     localparam real SKEW          = 0.25;    // codes, set by the kick divider's k
+    localparam real CODE_TO_RUN   = 2.0;     // periods from a code step to the run window
+    localparam real SAMPLE_TIME   = 1.5;     // periods of sampling before the top switches open
 
     localparam logic [4:0] TAP_HIGH   = 5'b00001;
     localparam logic [4:0] TAP_HIGH_K = 5'b00010;
@@ -38,14 +40,13 @@ module tb_cal_ctrl;
             cmp <= 1'bx;
     end
 
-    // run-window flip-flop, as the analog side forms it
-    logic run = 1'b0;
-    always @(posedge rclk) run <= arm;
+    // run window, as runwin forms it
+    logic run;
+    assign run = rclk & !arm;
 
     // protocol and unknown-value monitor
     int  violations = 0;
     bit  monitor_on = 1'b0;
-    int  run_periods = 0;
     int  run_windows = 0;
 
     // Icarus 13 gives $isunknown of a concatenation wrongly, so reduce instead
@@ -70,18 +71,37 @@ module tb_cal_ctrl;
                 flag("outputs not parked after done");
             if (run && smp) flag("run with the top switches closed");
             if (run && tap != TAP_MID) flag("run off the shared tap");
+            if (smp && tap != TAP_HIGH && tap != TAP_LOW) flag("sample off the sample taps");
             if (cclk && (smp || run)) flag("compare while sampling or running");
         end
     end
 
-    always @(posedge clk) begin
-        if (run) run_periods++;
-        if (run && !arm) begin
-            if (run_periods != 1) flag("run window not one period");
+    // time left to the dac and to the sampling before each run window
+    realtime code_changed = 0.0;
+    realtime smp_rose = 0.0;
+    always @(code) code_changed = $realtime;
+    always @(posedge smp) smp_rose = $realtime;
+    always @(negedge smp)
+        if (monitor_on && rst_n && en && $realtime - smp_rose < SAMPLE_TIME * PERIOD - 1e-3)
+            flag($sformatf("sampled for %.1f ns", $realtime - smp_rose));
+    always @(posedge rclk)
+        if (monitor_on && $realtime - code_changed < CODE_TO_RUN * PERIOD - 1e-3)
+            flag($sformatf("run %.1f ns after a code step", $realtime - code_changed));
+
+    realtime run_rose = 0.0;
+    bit      run_open = 1'b0;
+    always @(run) begin
+        if (run === 1'b1) begin
+            run_rose = $realtime;
+            run_open = 1'b1;
+        end else if (run === 1'b0 && run_open) begin
+            if ($realtime - run_rose != PERIOD) flag("run window not one period");
             run_windows++;
-            run_periods = 0;
+            run_open = 1'b0;
         end
     end
+    always @(negedge arm)
+        if (monitor_on && rclk) flag("arm falls before rclk");
 
     // case bookkeeping
     int passed = 0;
@@ -245,8 +265,9 @@ module tb_cal_ctrl;
             reset_pulse();
             released = $realtime;
             @(negedge vcm_fast) fast_end = $realtime;
-            // smp now rises during the settle periods, so the first decision is found by its arm pulse
-            @(posedge arm) first_trial = $realtime - 2.5 * PERIOD;
+            // smp rises during the settle periods, so the first decision is found by arm, which
+            // closes its run window
+            @(posedge arm) first_trial = $realtime - 3.0 * PERIOD;
             fork
                 @(posedge done) done_at = $realtime;
                 #(DONE_LIMIT * PERIOD) done_at = $realtime;
