@@ -388,6 +388,33 @@ Tap placement
    10 codes of margin at ff_cold and ss_hot and keeps every corner at or below 1.63 % of f0 per
    code.
 
+Noise on vg modulated R2 under sensor DC
+   With 10 uA DC at iin, R2 carries the DC and noise on vg modulates it: the DAC's share of the
+   LP noise rose from 0.63 to 3.76 nA at ss_hot (string source 2.47 nA, bias 1.50 nA), and DR
+   fell to 57.2 dB. The filter's resistor halves now take their gate from vgf, behind 16 rppd
+   units (4 Mohm) and a 10 pF MIM capacitor (4 kHz). The replica still takes vg itself, so the
+   SAR steps are not filtered. The DAC's share under DC fell to 0.016 nA.
+
+Gate filter started from 0 V
+   The first filter had an always-on 200 kohm bypass. vgf started at 0 V after the ramp, and the
+   tt calibration ended at code 22 instead of 28, because the filter resistors were far from the
+   replica's during the sampling. A PMOS pair on hvcmb now shorts the filter while vcm is held
+   fast, so vgf follows vg through the settle periods.
+
+Weak bypass slowed the DAC
+   A weak switch left across the filter through the SAR loaded vg and pushed the one-code
+   settling to 253.8 ns at ss_hot, over the 250 ns row. It was removed.
+
+Low-resistance bypass through the SAR
+   Shorting the filter through the whole SAR put 10 pF on the buffer and took the one-code
+   settling to 295 ns. The filter stays in circuit through the SAR and is shorted again only
+   after done.
+
+Bypass after done too short at ff_cold
+   The bypass after done lasts as long as late, enb through 1 Mohm and 2 pF. With 1 us vgf was
+   still 0.53 mV from vg at ff_cold when the switch opened; at about 2 us it is within 0.07 mV at
+   tt.
+
 Input diversion
 ---------------
 

@@ -83,13 +83,8 @@ module cal_ctrl (
             vcm_fast    <= 1'b1;
             fall_half   <= '0;
         end else if (!calibrating) begin
-            // the last settle periods sample ahead of the first decision, so that it
-            // does not start from the capacitors' power-up charge
             periods <= periods + 5'd1;
-            if (periods + 5'd1 == 5'(FAST_PERIODS)) begin
-                vcm_fast  <= 1'b0;
-                fall_half <= {3'b001, sample_tap} ^ rise_half;
-            end
+            if (periods + 5'd1 == 5'(FAST_PERIODS)) vcm_fast <= 1'b0;
             if (periods + 5'd1 == 5'(SETTLE_PERIODS)) calibrating <= 1'b1;
         end else if (!finished) begin
             phase <= phase + 2'd1;
@@ -109,7 +104,10 @@ module cal_ctrl (
             arm         <= 1'b0;
             en          <= 1'b1;
             done        <= 1'b0;
-            rise_half   <= {3'b000, TAP_MID};
+            // The top plates follow m1 and m2 from reset on. Sampling first at the
+            // end of the settle periods dumped the plates' power-up charge into the
+            // filter and drove both conveyors into overload.
+            rise_half   <= {3'b001, TAP_HIGH};
         end else if (calibrating && !finished) begin
             case (phase)
                 2'd2: rise_half <= {3'b100, TAP_MID} ^ fall_half;

@@ -74,7 +74,7 @@ xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 """
 
 
-STEP_CONTROLS = ("set xtrtol=14\ntran 1n {stop:.4g} 0 10n", "set xtrtol=7\ntran 1n {stop:.4g} 0 5n",
+STEP_CONTROLS = ("set xtrtol=40\ntran 1n {stop:.4g} 0 10n", "set xtrtol=7\ntran 1n {stop:.4g} 0 5n",
                  "set xtrtol=7\ntran 1n {stop:.4g} 0 2n", "set xtrtol=7\ntran 1n {stop:.4g} 0 1n")
 
 
@@ -89,16 +89,12 @@ def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=
     stop = stop or RESET_RELEASE + 17.25e-6 + AFTER_DONE
     half = vddd / 2
     supply = f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})\nvlog vddd 0 pwl(0 0 {RAMP} {vddd})"
-    # The 4 MHz clock reaches only the controller, so it is an event-driven oscillator. An analog
-    # pulse source put two breakpoints on every clock edge, which cost about ten time points an
-    # edge whether a control moved or not. The ip still sees every control, rclk included, through
-    # the bridges' 2 ns edges.
+    # d_cosim cannot abandon a time step. With the clock from an event-driven oscillator, a time
+    # point rejected just after a clock edge left Icarus ahead of ngspice (time reversal, 2 of the
+    # first 8 runs), so the clock is an analog source through the input bridge.
     clock = f"""\
-* 4 mhz clock, rising at 125 ns and every 250 ns after, and reset with a 2 ns edge
-vclkctl clk_ctl 0 0
-aclk clk_ctl clk_d clock
-.model clock d_osc(cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-10
-+ fall_delay=1e-10)
+* 4 mhz clock and reset, 2 ns edges
+vclk clk0 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vddd})"""
     outputs = " ".join(f"{name}_d" for name in CONTROLS)
     pins = " ".join(CONTROLS)
@@ -109,7 +105,7 @@ vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vddd})"""
 .model logic_in adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={half:.3f} input_load=1p t_rise=2n t_fall=2n
 .model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
-ain [cmp rst_n] [cmp_d rst_n_d] logic_in
+ain [cmp rst_n clk0] [cmp_d rst_n_d clk_d] logic_in
 actrl [cmp_d rst_n_d clk_d] [{outputs}] ctrl
 aout [{outputs}] [{pins}] logic_out"""
     measures = f"""\
@@ -123,8 +119,9 @@ aout [{outputs}] [{pins}] logic_out"""
 .meas tran vg_tran_v find v(xbq.vg) at={stop - 20e-9:.5g}
 .meas tran vcm_tran_v find v(xbq.vcm) at={stop - 20e-9:.5g}
 """ + fold_measures(RAMP, stop)
-    # XSPICE lowers trtol to 1 for the whole circuit; xtrtol 14 (twice the analog default) and a
-    # 10 ns ceiling cost about as many iterations as 7 and 5 ns less a fifth. reltol 3e-4 stops on
+    # XSPICE lowers trtol to 1 for the whole circuit. Most time points crowd the 25 ns after each
+    # control edge, and xtrtol sets how many: at tt 54,400 iterations at 14, 46,000 at 28 and
+    # 42,100 at 40, with the same code. reltol 3e-4 stops on
     # a timestep too small at ff_cold, in the supply ramp and again mid-calibration. KLU took 80
     # iterations a time point in the supply ramp with the degenerated conveyor outputs, and a 20 ns
     # ceiling stopped just after the ramp, so neither is used.

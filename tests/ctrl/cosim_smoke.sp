@@ -34,7 +34,7 @@ set num_threads=1
 tran 1n 20u
 meas tran code_settle find v(code) at=5u
 meas tran vcm_fast_low_us when v(vcm_fast)=0.6 fall=1
-meas tran smp_first_us when v(smp)=0.6 rise=1
+meas tran smp_reset find v(smp) at=2.9u
 meas tran tap_sample find v(tap_index) at=6.5u
 meas tran code_max max v(code) from=1u to=20u
 meas tran code_min min v(code) from=13u to=18u
@@ -42,12 +42,11 @@ meas tran done_us when v(done)=0.6 rise=1
 meas tran en_low_us when v(en)=0.6 fall=1
 meas tran code_final find v(code) at=19.5u
 let vcm_fast_low_us = vcm_fast_low_us * 1e6
-let smp_first_us = smp_first_us * 1e6
 let done_us = done_us * 1e6
 let en_low_us = en_low_us * 1e6
-print vcm_fast_low_us smp_first_us done_us en_low_us
+print vcm_fast_low_us smp_reset done_us en_low_us
 * with cmp low, pass one climbs to 63, pass two falls to 1, and the mean is 32
-let smoke_failures = (abs(code_settle - 32) gt 0.01) + (abs(tap_sample) gt 0.01)
+let smoke_failures = (abs(code_settle - 32) gt 0.01) + (abs(tap_sample) gt 0.01) + (smp_reset lt 0.6)
 + + (abs(code_max - 63) gt 0.01) + (abs(code_min - 1) gt 0.01)
 + + (abs(code_final - 32) gt 0.01) + (done_us gt 19) + (abs(en_low_us - done_us) gt 0.2)
 print smoke_failures

@@ -238,8 +238,8 @@ module tb_cal_ctrl;
         rst_n = 1'b0;
         #1;
         check_bool("mid reset clears",
-                   code == 6'd32 && !done && en && vcm_fast && !smp && !arm && !cclk
-                   && tap == TAP_MID);
+                   code == 6'd32 && !done && en && vcm_fast && smp && !arm && !cclk
+                   && tap == TAP_HIGH);
         #(PERIOD);
         rst_n = 1'b1;
         begin
