@@ -24,7 +24,8 @@ MINUTES = 30
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUMMARY = r"^{bench} ([^:\n]*): (.*)$"
-FIGURE = re.compile(rf"(\w+)=({NUMBER}|none)")
+# a bench that prints a figure more than once is summed up as its range, lowest first
+FIGURE = re.compile(rf"(\w+)=(?:({NUMBER})\.\.({NUMBER})|({NUMBER})|none)(?:\(sigma {NUMBER}\))?")
 ROW = re.compile(r"^row (\S+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$", re.M)
 RESULT = re.compile(rf"({NUMBER})(?: (\S.*?))? \(([^)]*)\) at (.+?)(?:; \d+ values .*)?")
 ERROR = re.compile(r"^SIGNOFF ERROR.*$", re.M)
@@ -86,6 +87,16 @@ def read_config(path):
     return {bench: (deck, rows.get(bench, [])) for bench, deck in decks.items()}
 
 
+def figure(match):
+    """One figure of a summary line: a number, a (lowest, highest) range, or None for none."""
+    if match[2] is not None:
+        low, high = float(match[2]), float(match[3])
+        if low > high:
+            raise ValueError(f"the range of {match[1]} runs from {low:g} down to {high:g}")
+        return (low, high)
+    return None if match[4] is None else float(match[4])
+
+
 def read_output(bench, text, returncode, rows):
     """Figures and row verdicts of one run of signoff sim. Whatever is short of them is a failure."""
     failures = []
@@ -101,10 +112,12 @@ def read_output(bench, text, returncode, rows):
     for _, summary in summaries[:1]:
         pieces = re.sub(r" and \d+ more$", "", summary).split(", ")
         found = [FIGURE.fullmatch(piece) for piece in pieces]
-        if all(found):
-            figures = {match[1]: None if match[2] == "none" else float(match[2]) for match in found}
-        else:
-            failures.append(summary)
+        try:
+            if not all(found):
+                raise ValueError(summary)
+            figures = {match[1]: figure(match) for match in found}
+        except ValueError as error:
+            failures.append(str(error))
 
     # row verdicts
     verdicts = []

@@ -456,3 +456,39 @@ Level-shifter latch margin at low vddd
 Run-window slave keeper
    The slave keeper fed back inverted data through a single inverter; a second inverter was
    added before any simulation.
+
+Six periods a decision cost most of the transient
+   A calibration transient spent about 200 time points a clock period in the decisions, most of
+   them in the 10 ns after each edge that moved a control, and 72 decision periods made the bulk
+   of its 73,000 iterations. A decision now takes four periods. The code step and the start of
+   sampling share the rising edge at 0, the top switches open and the plates move to the shared
+   tap at 1.5 periods, the run window opens at 2 and closes at 3, and the comparator is clocked
+   at 3.5. rclk, cclk, smp and tap each change on both edges, as the exclusive or of a rising-edge
+   and a falling-edge register, so neither register glitches the output. The replica orders the
+   plate moves within a shared edge: the shared tap closes only once smp is low, and the
+   threshold taps wait for the end of run. The run window is rclk and not arm, formed by a gate
+   instead of the flip-flop, with both inputs through equal shifters. The 32-code SAR step
+   settles to a quarter code within 79 to 119 ns against the 500 ns before the run, and the
+   replica's sampling leaves 0.04 to 0.16 % of the kick after 1.5 periods (0.08 % of f0 at
+   ss_hot). The calibration takes 17.1 us after reset release instead of 23.3 us, at the same
+   codes within one (29, 19, 55 at tt, ss_cold and ss_hot, against 28, 19, 56).
+
+Event-driven clock put Icarus ahead of ngspice
+   A d_osc clock instead of the analog pulse source saved about 2,000 iterations at tt, but
+   d_cosim cannot abandon a time step. When ngspice rejected the time point of a clock edge
+   Icarus had already run to it, and the log read "time reversal" in two of the first eight
+   transients (tt at 10.0 and 16.0 us). The clock is the analog pulse through the input bridge
+   again.
+
+First sample dumped the plates' power-up charge into the filter
+   The replica's top plates started at 0 V and first met m1 and m2 at the end of the fast vcm
+   settling. The 8.3 pF on each dragged the filter's resistor midpoints, and every folding node
+   of both conveyors swung by up to 0.6 V at 7.0 us. The controller now closes the top switches
+   from reset on, on the first pass's sample tap, so the plates ride up with the filter during
+   the supply ramp.
+
+Looser truncation error stopped at vref
+   With xtrtol 40 the tt transient took 42,100 iterations and 28 gave 46,000, against 54,400 at
+   14, all at the same code. At 40 three of five transients (ff_cold in the supply ramp, tt and
+   ss_hot samples in the decisions) stopped on a timestep too small with trouble at vref, so the
+   transient stays at 14.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation. Each finding is
 kept below with the test or run that covers it. A second set of cases (S1 to S3) came from a
 later reading of the plan, again without simulation. After the first circuit ran, its
-measurements were read against the plan once more (R11 to R21).
+measurements were read against the plan once more (R11 to R21), and a third time after the
+conveyor was redesigned (R22 to R29).
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +220,77 @@ measurements were read against the plan once more (R11 to R21).
      - dxcc_step and dxcc_char at every corner (rows dxcc_overshoot and dxcc_rx); crossings
        record (make crossings).
      - partly
+   * - R22
+     - Folded cascodes that can be over-driven. The Xp follower's 24 uA tail feeds 16 uA folding
+       sinks, and the Xn stage's two 48 uA tails can both steer into one 52 uA sink. Fully
+       steered (after the supply ramp, or an overload at iin) the folding cascode cuts off and
+       the folding node climbs about 1.3 V, then snaps back; half the calibration transients in
+       CI stopped there on a timestep too small. At 20 times full scale LP came back within
+       100 nA 3.04 us after the end at ss_hot.
+     - blocks a 2-core CI; recovery after overload
+     - PMOS clamps from each folding node to vss, with the folding cascodes biased from a branch
+       that holds the folding nodes a set margin below the clamps' turn-on, and a clamp on y.
+       The replica's top plates follow m1 and m2 from reset, so the first sample no longer
+       dumps their power-up charge into the filter. The clamps hold the rise to about 0.4 to
+       0.5 V, not 0.3 V (pending list).
+     - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
+       calibrate's cal_fold_excursion and tran_retried rows over every transient.
+     - partly
+   * - R23
+     - A calibration transient cost 73,300 to 76,200 iterations without a retry, against 45,000,
+       and ``make`` exited 2 on that row. Each control edge costs about 120 time points.
+     - blocks the 2-core CI; user-facing
+     - Four clock periods per decision instead of six, with the controls on both clock edges
+       (five analog edges a decision) and the calibration 17.1 us instead of 23.3 us; the run
+       window formed as rclk and not arm; xtrtol 40 in the transient. Every calibration still
+       starts from the supply ramp.
+     - cal_iterations, tran_retried and sar_settle rows at every corner; ``make`` on a fresh
+       clone; ``.ci/run`` on two cores (README).
+     - yes
+   * - R24
+     - Dynamic range judged at its best: measured at the searched code while calibration may
+       land two codes away, and without the sensor DC, under which noise on vg modulates R2.
+     - blocks dynamic_range on the extraction
+     - The noise bench takes the worst of the searched code and two codes either side, with and
+       without 10 uA DC at iin. The filter's resistor gates sit behind a 4 kHz rppd-MIM low-pass,
+       shorted while vcm is held fast and for about 2 us after done. Each conveyor's 4.5 nA is
+       out of reach with this loop (runs/lp_noise_conveyor.rst), so the 60 dB rows stay open.
+     - noise bench at every corner (rows lp_noise_conveyor1 and 2 at 4.5 nA, dr_schematic,
+       dr_sensor_dc); vg_loop with the filter bypassed and in circuit.
+     - partly
+   * - R25
+     - Capacitance on the replica's top plates that is not MIM lengthens tau' and raises f0 by
+       Cp/Ca (+1.2 % for 100 fF), unseen by the calibration.
+     - risks bp_f0 on the extraction
+     - ca and cb short and symmetric in the drawn core, at most 50 fF each beyond the
+       schematic's; f0 recentred on the extraction.
+     - not built yet: the drawn core and its extraction.
+     - no
+   * - R26
+     - The conveyors' loop nodes carry no wire load, and the Z copies carry each X node's
+       capacitive current (about -1 % of Q per 0.15 pF).
+     - risks dxcc_overshoot and bp_q on the extraction
+     - Each output drawn in one row with its copies beside its resistor halves; Cc, C1 and C2
+       retuned on the extraction.
+     - not built yet: an overshoot row on the drawn conveyor, bp_q on the extraction.
+     - no
+   * - R27
+     - The input pin is C1's node: f0 moves -2.08 % and Q +2.05 % per pF of source capacitance,
+       which the calibration can't see.
+     - user-facing
+     - The datasheet states the pin capacitance over which each row holds.
+     - not built yet: the datasheet (the source-capacitance record exists).
+     - no
+   * - R28
+     - Once calibrated, f0 drifts about -0.31 %/C with temperature at a held code.
+     - user-facing
+     - The datasheet states the drift and when to calibrate again.
+     - not built yet: a record of f0 and Q against temperature at a held code, the datasheet.
+     - no
+   * - R29
+     - The distortion is mostly even order from the class-AB crossover; a model with only a
+       third-order term would read about 18 dB too good.
+     - model; datasheet
+     - The model carries an even-order term fitted to the thd bench as well as a3.
+     - not built yet: the model and its bench rows.
+     - no

@@ -74,7 +74,7 @@ xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 """
 
 
-STEP_CONTROLS = ("set xtrtol=40\ntran 1n {stop:.4g} 0 10n", "set xtrtol=7\ntran 1n {stop:.4g} 0 5n",
+STEP_CONTROLS = ("set xtrtol=14\ntran 1n {stop:.4g} 0 10n", "set xtrtol=7\ntran 1n {stop:.4g} 0 5n",
                  "set xtrtol=7\ntran 1n {stop:.4g} 0 2n", "set xtrtol=7\ntran 1n {stop:.4g} 0 1n")
 
 
@@ -121,7 +121,8 @@ aout [{outputs}] [{pins}] logic_out"""
 """ + fold_measures(RAMP, stop)
     # XSPICE lowers trtol to 1 for the whole circuit. Most time points crowd the 25 ns after each
     # control edge, and xtrtol sets how many: at tt 54,400 iterations at 14, 46,000 at 28 and
-    # 42,100 at 40, with the same code. reltol 3e-4 stops on
+    # 42,100 at 40, with the same code, but at 40 three of five runs stopped with trouble at vref.
+    # reltol 3e-4 stops on
     # a timestep too small at ff_cold, in the supply ramp and again mid-calibration. KLU took 80
     # iterations a time point in the supply ramp with the degenerated conveyor outputs, and a 20 ns
     # ceiling stopped just after the ramp, so neither is used.

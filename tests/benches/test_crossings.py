@@ -78,3 +78,19 @@ def test_config_gives_decks_and_rows():
     config = crossings.read_config(crossings.CROSSED)
     assert config["vg_loop"] == ("benches/vg_loop.sp", ["vg_loop_pm"])
     assert set(DXCC_ROWS) <= set(config["dxcc_char"][1])
+
+
+def test_figure_printed_twice_is_read_as_its_range():
+    run = crossings.read_output("vg_loop", (CASES / "signoff_sim_range.txt").read_text(), 0, ["vg_loop_pm"])
+    assert run.failures == []
+    assert run.figures["pm32"] == pytest.approx((89.865, 99.911))
+    assert run.figures["pm_deg"] == pytest.approx(89.829)
+    assert verdicts(run)["vg_loop_pm"].value == pytest.approx(89.8288)
+
+
+@pytest.mark.parametrize("summary", ["pm32=99.911..89.865", "pm32=89.865..x", "pm32=89.865.."])
+def test_reversed_or_garbled_range_fails(summary):
+    text = (f"vg_loop ss_cold: {summary}, pm_deg=89.829\n"
+            "row vg_loop_pm, met on the schematic: 89.8288 deg (at least 60) at ss_cold\n")
+    run = crossings.read_output("vg_loop", text, 0, ["vg_loop_pm"])
+    assert run.failures and "pm32" not in run.figures
