@@ -17,14 +17,17 @@ xwb3 vbpc vss cparasitic c=20f
 xwb4 ib vss cparasitic c=20f
 
 * folding cascode bias
-* Each folding node rests a resistor drop below pbf, the source of a copy of the clamps, so the
-* clamps' margin tracks the pmos threshold. The gates of the nmos outputs, which are the drains of
-* the folding cascodes, track it too and keep 0.16 to 0.3 v across those cascodes.
+* The folding nodes rest a resistor drop below pbf, and pbf rests a second drop above the nmos
+* diode qbf. The clamps sense the folding nodes with fractions of qbf's diode, so their margin
+* holds over the corners with only nmos thresholds and rppd in it. The gates of the nmos outputs,
+* the drains of the folding cascodes, follow the same threshold and keep 0.15 to 0.3 v across
+* those cascodes.
 xpbf tbf ib vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 ua
 xrbfa tbf vbnf vss rppd w=1u l=300u $ 78 kohm, xp folding nodes 0.2 v below pbf
-xrbfb vbnf vbnfb vss rppd w=1u l=160u $ 42 kohm, xn folding nodes 0.06 v lower again for less clamp leakage
+xrbfb vbnf vbnfb vss rppd w=1u l=160u $ 42 kohm, xn folding nodes 0.06 v lower again
 xnbf vbnfb tbf pbf vss sg13_hv_nmos w=18u l=0.5u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ density of xncb1, gate above the resistors
-xppf vss vss pbf pbf sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ clamp replica, well at source
+xrbfq pbf qbf vss rppd w=1u l=208u $ 54 kohm, pbf 0.8 v at tt; 24 mv lower cut the y range at ff and 85 c
+xnqf qbf qbf vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference of the clamps' sense devices
 xwb7 vbnf vss cparasitic c=20f
 xwb8 vbnfb vss cparasitic c=20f
 
@@ -61,10 +64,25 @@ xpfa na vabp pa pa sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=2
 
 * folding node clamps
 * The 24 ua tail can steer 8 ua more into a folding node than its sink takes, which cuts off the
-* cascode. A clamp's leakage at rest shunts the folding node and takes away the cascode's gain,
-* so the clamps stay small: 0.12 ua at rest at ss_hot, 0.22 ua at ff and 85 c.
-xpka1 vss vss fa1 fa1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xppf
-xpka2 vss vss fa2 fa2 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cascode. Each clamp senses its node with an nmos gate, because any conductance on the node
+* at rest takes away the cascode's gain and with it the y range. The sense current, mirrored
+* twice, passes a threshold into the clamp's own mirror, whose gate stays at vss until then.
+* The clamps trip 0.06 to 0.14 v above rest over the corners. A mirror gain of 32 made the clamp
+* ring against the folding node, so it is 4 here.
+xnks3 cka1 fa1 vss vss sg13_hv_nmos w=0.8u l=0.5u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ 0.08 of xnqf
+xnkk3 hka1 vbnf cka1 vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the sense drain low as in xnqf; dibl at 2.8 v turned the clamp on at ff and 85 c
+xpkd3 hka1 hka1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpkm3 gka1 hka1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice xpkd3
+xnkd3 gka1 vbn2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3 ua threshold
+xnkg3 gka1 gka1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnkc3 fa1 gka1 vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice xnkg3
+xnks4 cka2 fa2 vss vss sg13_hv_nmos w=0.8u l=0.5u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xnkk4 hka2 vbnf cka2 vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpkd4 hka2 hka2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpkm4 gka2 hka2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnkd4 gka2 vbn2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnkg4 gka2 gka2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnkc4 fa2 gka2 vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * xp output and its zp, zo copies
 xpoxp uxp pa sxpoxp sxpoxp sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 7 ua quiescent; 25 um2 and degenerated for flicker and matching
@@ -122,10 +140,22 @@ xnfb pb vabn nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 xpfb nb vabp pb pb sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ floating class-ab control
 
 * folding node clamps
-* Both tails can steer 44 ua into one sink. A clamp that held that within 0.3 v would leak enough
-* at ff and 85 c to cut the y range below 150 mv, so these limit the rise to about 0.55 v.
-xpkb1 vss vss fb1 fb1 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 36 na at rest at ss_hot, 0.1 ua at ff and 85 c
-xpkb2 vss vss fb2 fb2 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Both tails can steer 44 ua into one sink for the length of an edge. Built as the xp stage's,
+* with a wider sense device, half the threshold and twice the clamp.
+xnks1 ckb1 fb1 vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a fifth of xnqf
+xnkk1 hkb1 vbnfb ckb1 vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the sense drain low as in xnqf; dibl at 2.8 v turned the clamp on at ff and 85 c
+xpkd1 hkb1 hkb1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpkm1 gkb1 hkb1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice xpkd1
+xnkd1 gkb1 vbn2 vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.5 ua threshold
+xnkg1 gkb1 gkb1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnkc1 fb1 gkb1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times xnkg1
+xnks2 ckb2 fb2 vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnkk2 hkb2 vbnfb ckb2 vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpkd2 hkb2 hkb2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpkm2 gkb2 hkb2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnkd2 gkb2 vbn2 vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnkg2 gkb2 gkb2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnkc2 fb2 gkb2 vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * xn output and its zn copy
 xpoxn uxn pb sxpoxn sxpoxn sg13_hv_pmos w=36u l=0.7u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ as xpoxp
