@@ -353,7 +353,52 @@ Calibration transients stop just after the supply ramp
    reltol, abstol, rshunt and maxord changes did not pass the point at ff_cold; a 2 ns ceiling
    passed it in all five failing runs tried to 3.2 us, and now comes before the 1 ns one; the
    whole ff_cold transient at 2 ns took 119,118 iterations against 145,378 at 1 ns. The
-   start-up snap itself is the conveyor's and is not mended yet.
+   folding nodes now have clamps (below), and no calibration transient of the bench ran again
+   in the runs of commits afb2b3a and b51eb8e.
+
+Folding nodes climbed under overload
+   At 200 uA into iin for 2 us the first conveyor's fa1 climbed 1.6 V at ss_hot, and LP came back
+   within 100 nA 3.04 us after the overload. Each folding node now has a clamp that senses it with
+   a small NMOS gate (a fraction of the diode xnqf that sets the folding nodes' rest level),
+   mirrors the sense current twice, and passes what exceeds a threshold of 1.5 uA (Xn) or 3 uA
+   (Xp) into an NMOS clamp from the node to vss. The clamps trip 0.06 to 0.14 V above rest over
+   the corners, and the overload moves no folding node by more than 0.27 V (overload bench).
+
+Clamp conductance took the Y range
+   The first clamps were PMOS devices with the gate at vss and the source on the folding node.
+   They carried 0.1 uA at rest at ff and 85 C, and the Y range there was 132 mV (152 mV without
+   them). An ideal 150 nA sink in their place cost only 3 mV, so it was the clamp's conductance
+   that mattered: it shunts the folding node under the cascode and lowers the Xn loop's DC gain.
+   The sense device's gate puts no conductance on the node. The Y range at ff and 85 C is 163 mV.
+
+A detector on the folding node was slow or leaky
+   A PMOS detector on the folding node that charged the gate of an NMOS clamp from its own
+   current let fb2 rise 0.39 V before the clamp turned on. A quarter of that current kept the Y
+   range but let the node rise 0.34 V. The sense current is now mirrored into the clamp's own
+   mirror diode.
+
+Thin-oxide clamps leaked
+   sg13_lv_nmos clamps of 2/0.25 um were fast enough, but with the gate at vss their leakage and
+   drain conductance at ff and 85 C cost 12 mV of Y range. The clamps are HV devices.
+
+Clamp rang at a mirror gain of 32
+   With the sense current mirrored four times into a clamp mirror of eight, fb2 oscillated
+   between 0.34 and 0.82 V while clamping, because the PMOS mirror at a few hundred nA put its
+   gate pole near the clamp loop's crossover. The gain is 4 (Xp) and 8 (Xn).
+
+Sense margin moved between corners
+   With the folding nodes resting on a PMOS-based level and NMOS sense devices, the trip margin
+   ran from +0.03 V at ff_cold to +0.13 V at ss_cold, and the fb1 clamp was on at rest at ff.
+   The rest level now hangs 54 kohm of rppd above the NMOS diode xnqf, of which the sense devices
+   are fractions. Each sense device has a cascode, because DIBL with 2.8 V on its drain switched
+   a clamp on at ff and 85 C. In the four mismatch samples at ff_cold and ss_hot the clamp gates
+   rest at 0.002 to 0.034 V.
+
+fb1 falls after the supply ramp
+   When both Xn pairs of the second conveyor steer into fb2 after the ramp, fb1's sink draws its
+   52 uA through the folded branch, whose mirror cascode xpcb1 passes about 8 uA. pb1 collapses,
+   the folding cascode enters triode and fb1 falls about 0.3 V below rest. The clamps hold rises
+   only, so cal_fold_excursion stays on the pending list.
 
 DAC
 ---
