@@ -187,21 +187,21 @@ xryc xn gyc vss rppd w=1u l=385u $ 100 kohm
 xpyc vss gyc y y sg13_hv_pmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ takes the 60 ua of the other conveyor's z output
 
 * clamp nets
-* The clamps' mirror nodes carry a few femtofarads of wiring. Without it they stood alone on a
+* The clamps' mirror nodes carry 2 ff of wiring each. Without it they stood alone on a
 * femtofarad of gate and junction, and the ss_cold calibration stopped on a timestep too small
 * when the clamps first tripped after the supply ramp.
-xwka1 hka1 vss cparasitic c=5f
-xwka2 gka1 vss cparasitic c=5f
-xwka3 cka1 vss cparasitic c=5f
-xwka4 hka2 vss cparasitic c=5f
-xwka5 gka2 vss cparasitic c=5f
-xwka6 cka2 vss cparasitic c=5f
-xwkb1 hkb1 vss cparasitic c=5f
-xwkb2 gkb1 vss cparasitic c=5f
-xwkb3 ckb1 vss cparasitic c=5f
-xwkb4 hkb2 vss cparasitic c=5f
-xwkb5 gkb2 vss cparasitic c=5f
-xwkb6 ckb2 vss cparasitic c=5f
+xwka1 hka1 vss cparasitic c=2f
+xwka2 gka1 vss cparasitic c=2f
+xwka3 cka1 vss cparasitic c=2f
+xwka4 hka2 vss cparasitic c=2f
+xwka5 gka2 vss cparasitic c=2f
+xwka6 cka2 vss cparasitic c=2f
+xwkb1 hkb1 vss cparasitic c=2f
+xwkb2 gkb1 vss cparasitic c=2f
+xwkb3 ckb1 vss cparasitic c=2f
+xwkb4 hkb2 vss cparasitic c=2f
+xwkb5 gkb2 vss cparasitic c=2f
+xwkb6 ckb2 vss cparasitic c=2f
 
 * long output nets
 xwxp xp vss cparasitic c=20f
