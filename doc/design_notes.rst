@@ -362,7 +362,7 @@ Folding nodes climbed under overload
    a small NMOS gate (a fraction of the diode xnqf that sets the folding nodes' rest level),
    mirrors the sense current twice, and passes what exceeds a threshold of 1.5 uA (Xn) or 3 uA
    (Xp) into an NMOS clamp from the node to vss. The clamps trip 0.06 to 0.14 V above rest over
-   the corners, and the overload moves no folding node by more than 0.27 V (overload bench).
+   the corners, and the overload moves no folding node by more than 0.29 V (overload bench).
 
 Clamp conductance took the Y range
    The first clamps were PMOS devices with the gate at vss and the source on the folding node.
@@ -393,6 +393,15 @@ Sense margin moved between corners
    are fractions. Each sense device has a cascode, because DIBL with 2.8 V on its drain switched
    a clamp on at ff and 85 C. In the four mismatch samples at ff_cold and ss_hot the clamp gates
    rest at 0.002 to 0.034 V.
+
+Bare clamp nets stopped the ss_cold calibration
+   With nothing but a femtofarad of gate and junction on the clamps' mirror nodes, the ss_cold
+   calibration stopped on a timestep too small at 2.23 us, when the clamps first tripped after
+   the supply ramp, and ran again with the careful step control. Each of those nodes now carries
+   2 fF of wiring, which the drawn clamps will have at least. 5 fF on every node slowed the
+   clamps, and the overload moved fa1 by 0.318 V at ss_hot; 5 fF on the PMOS mirror diodes alone
+   still stopped at 2.23 us. With 2 fF the overload moves fa1 by 0.287 V at ss_hot, against
+   0.265 V with bare nets.
 
 fb1 falls after the supply ramp
    When both Xn pairs of the second conveyor steer into fb2 after the ramp, fb1's sink draws its
