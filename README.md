@@ -88,8 +88,9 @@ Set up and run on a fresh machine (ngspice 45, Icarus 13, the IHP kit under `$PD
 
 `make` runs the calibrate bench through `signoff sim`, which exits with status 1 while any of the
 bench's rows misses. At tt the bench calibrates three times, without input and with the sensor
-driving 10 uA DC and 10 uA peak at 200 kHz. The cost row cal_iterations (about 106,000 transient
-iterations at tt with its retry, against 45,000) misses today, so `make` prints the right figures and still exits 1.
+driving 10 uA DC and 10 uA peak at 200 kHz. Two of its rows miss at tt today, cal_iterations
+(about 56,000 transient iterations against 45,000) and cal_fold_excursion, so `make` prints the
+right figures and still exits 1 (MAKE_TIME).
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure
 to the specification. Only its last line SIGNOFF PASS means signed off; while items stand in
