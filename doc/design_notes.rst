@@ -353,8 +353,8 @@ Calibration transients stop just after the supply ramp
    reltol, abstol, rshunt and maxord changes did not pass the point at ff_cold; a 2 ns ceiling
    passed it in all five failing runs tried to 3.2 us, and now comes before the 1 ns one; the
    whole ff_cold transient at 2 ns took 119,118 iterations against 145,378 at 1 ns. The
-   folding nodes now have clamps (below), and no calibration transient of the bench ran again
-   in the runs of commits afb2b3a and b51eb8e.
+   folding nodes now have clamps (below), and the snap is gone, but the clamps' first trip
+   after the ramp still stops two ss_cold mismatch samples at 2.34 us.
 
 Folding nodes climbed under overload
    At 200 uA into iin for 2 us the first conveyor's fa1 climbed 1.6 V at ss_hot, and LP came back

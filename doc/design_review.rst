@@ -228,11 +228,13 @@ conveyor was redesigned (R22 to R29).
        CI stopped there on a timestep too small. At 20 times full scale LP came back within
        100 nA 3.04 us after the end at ss_hot.
      - blocks a 2-core CI; recovery after overload
-     - PMOS clamps from each folding node to vss, with the folding cascodes biased from a branch
-       that holds the folding nodes a set margin below the clamps' turn-on, and a clamp on y.
-       The replica's top plates follow m1 and m2 from reset, so the first sample no longer
-       dumps their power-up charge into the filter. The clamps hold the rise to about 0.4 to
-       0.5 V, not 0.3 V (pending list).
+     - Each folding node has a clamp that senses it with an NMOS gate and mirrors the excess over
+       a threshold into an NMOS clamp to vss; the folding cascodes take their bias from a branch
+       that sets the clamps' margin with NMOS thresholds and rppd alone. The overload moves no
+       folding node by more than about 0.29 V. The replica's top plates follow m1 and m2 from
+       reset, so the first sample no longer dumps their power-up charge into the filter. After
+       the supply ramp fb1 still falls about 0.3 to 0.4 V, which the clamps do not hold, and the
+       clamps' first trip stops two ss_cold samples on a timestep too small (pending list).
      - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
        calibrate's cal_fold_excursion and tran_retried rows over every transient.
      - partly
@@ -242,11 +244,11 @@ conveyor was redesigned (R22 to R29).
      - blocks the 2-core CI; user-facing
      - Four clock periods per decision instead of six, with the controls on both clock edges
        (five analog edges a decision) and the calibration 17.1 us instead of 23.3 us; the run
-       window formed as rclk and not arm; xtrtol 40 in the transient. Every calibration still
-       starts from the supply ramp.
+       window formed as rclk and not arm. Every calibration still starts from the supply ramp.
+       A transient costs 50,000 to 61,000 iterations, still over the row (runs/cal_iterations_5).
      - cal_iterations, tran_retried and sar_settle rows at every corner; ``make`` on a fresh
        clone; ``.ci/run`` on two cores (README).
-     - yes
+     - partly
    * - R24
      - Dynamic range judged at its best: measured at the searched code while calibration may
        land two codes away, and without the sensor DC, under which noise on vg modulates R2.
