@@ -106,7 +106,10 @@ def read_output(bench, text, returncode, rows):
 
     # figures
     figures = {}
-    summaries = re.findall(SUMMARY.format(bench=re.escape(bench)), text, re.M)
+    # a bench with mismatch samples prints a second line for them, labelled mismatch; the rows
+    # carry the samples, and the figures are the nominal run's
+    summaries = [summary for summary in re.findall(SUMMARY.format(bench=re.escape(bench)), text, re.M)
+                 if not summary[0].endswith(" mismatch")]
     if len(summaries) != 1 and not failures:
         failures.append(f"{len(summaries)} summary lines for {bench}, where one was expected")
     for _, summary in summaries[:1]:

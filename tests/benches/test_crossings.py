@@ -94,3 +94,24 @@ def test_reversed_or_garbled_range_fails(summary):
             "row vg_loop_pm, met on the schematic: 89.8288 deg (at least 60) at ss_cold\n")
     run = crossings.read_output("vg_loop", text, 0, ["vg_loop_pm"])
     assert run.failures and "pm32" not in run.figures
+
+
+LIN_ROWS = ["dxcc_copy_err", "dxcc_copy_ratio", "dxcc_copy_hd2", "dxcc_copy_hd2_mismatch", "dxcc_lin_check_hd2",
+            "dxcc_lin_check_hd3", "dxcc_lin_check_copy"]
+
+
+def test_mismatch_summary_leaves_the_nominal_figures():
+    run = crossings.read_output("dxcc_lin", (CASES / "signoff_sim_samples.txt").read_text(), 1, LIN_ROWS)
+    assert run.failures == []
+    assert run.figures["hd2_x_db"] == pytest.approx(-72.553)
+    found = verdicts(run)
+    assert found["dxcc_copy_hd2_mismatch"].status == "missed"
+    assert found["dxcc_copy_hd2_mismatch"].value == pytest.approx(-54.56509)
+    assert found["dxcc_copy_ratio"].value == pytest.approx(1.856978)
+
+
+def test_mismatch_summary_alone_fails():
+    lines = (CASES / "signoff_sim_samples.txt").read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("dxcc_lin ss_cold:"))
+    run = crossings.read_output("dxcc_lin", text, 1, LIN_ROWS)
+    assert run.failures and run.figures == {}

@@ -57,12 +57,20 @@ built, so no figure comes from an extraction or the model.
 | DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) | dac_step, schematic, CI d083e01 |
 
 The conveyor was redesigned for noise and matching: every output and copy device has 3 kohm of
-rppd in its source and is larger, and the compensation was retuned. Each conveyor now gives
-4.9 to 5.8 nA of the LP noise against 11 nA, the LP gain stays within 0.23 dB in every mismatch
-sample, and the X overshoot is within 3.3 %. The price is Rx, which rose from 116 to 300 ohm at
-tt; C1 and C2 recentre the f0 and Q that it moves, and the design notes give the trade. ss_hot
-calibrates two codes above the code nearest 1.00 MHz (f0 1.6 % high), and its LP HD2 is 1.6 dB
-above the -60 dBc that the plan sets; both stand in `signoff/pending`.
+rppd in its source and is larger, and the compensation was retuned. The price is Rx (300 ohm at
+tt); C1 and C2 recentre the f0 and Q that it moves, and the design notes give the trade. Each
+folding node of the conveyors has a clamp that senses it with an NMOS gate, so that an overload
+at iin (200 uA for 2 us) moves no folding node by more than 0.3 V and LP is back within 100 nA
+2.0 to 2.3 us after it. The filter's resistor gates sit behind a 4 kHz low-pass (vgf), which
+keeps the DAC's noise out of R2 when the sensor drives DC. The controller decides in four clock
+periods, and the calibration ends 17.1 us after reset release.
+
+Still open, each with its reason in `signoff/pending`: each conveyor gives 5.4 to 5.9 nA of LP
+noise against the 4.5 nA that a 60 dB schematic dynamic range needs (58.2 dB at ss_hot; nine
+attempts in runs/lp_noise_conveyor.rst); a calibration transient costs 51,000 to 61,000 iterations
+against 45,000; two ss_cold mismatch samples stop once on a timestep too small just after the
+supply ramp; and there the second conveyor's fb1 falls about 0.3 to 0.4 V, which the clamps do
+not hold.
 
 The calibrated code is measured by the transient; f0, Q and the LP gain by a static .ac run at that
 code. Each static run has one code and starts from node sets of the transient's end state, with
@@ -100,31 +108,24 @@ and the CPU time of its children.
 
 ## CI budget
 
-CI must land within 120 minutes on a machine that may have only 2 cores, so its ngspice work is
-budgeted at about 7,000 core-seconds and the cost of each run is held as ngspice transient
-iterations, which do not depend on the machine's load.
+CI must land within 120 minutes on a machine that may have only 2 cores, and within 6,000 s of
+wall time there, to leave room for the extraction. The cost of each ngspice run is held as
+transient iterations, which do not depend on the machine's load.
 
 | run | count in one CI run | cost of each |
 |---|---|---|
-| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 68,977 to 76,174 transient iterations where the first attempt runs through; up to 168,713 with the retries (12 of 24 retried) |
-| calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | retried like the others |
-| static .ac runs after a calibration, one a code (its code, code 32 and two neighbours) | 80 | one operating point each |
-| further .ac runs of the calibrate bench's search, and of the sensor's f0 | 11 | one operating point each |
-| supply ramp of the static deck before the search of thd and noise (4 us, one run-clock edge) | 8 | about 6,000 transient iterations |
-| .ac search of thd and noise, one run a code | 40 | one operating point each |
+| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 51,000 to 61,000 transient iterations; two ss_cold samples stop at 2.34 us and run again with the careful step control (CAREFUL_COST) |
+| calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | as above |
+| static .ac runs after a calibration, one a code (its code, code 32 and two neighbours) | 96 | one operating point each |
+| supply ramp of the static deck before the searches of thd, noise and overload (4 us) | 12 | about 6,000 transient iterations |
+| .ac search of thd, noise and overload, one run a code | 60 | one operating point each |
 | thd transient at the searched code (15 us, 2 ns steps, no switching) | 4 | |
-| noise at the searched code | 4 | |
+| noise at the searched code and two codes either side, with and without 10 uA DC | 40 | |
+| overload transient (7 us) | 4 | about 8,000 to 9,500 transient iterations |
 | block decks (vg_table to dump, dxcc_lin with four samples at every corner) at every corner, ctrl_reset and both faults | 63 | seconds each |
-| whole `.ci/run` on a clean clone of d083e01 (8 cores, empty HOME) | 1 | printed: wall 3,685 s, children's CPU 18,701 s |
+| whole `.ci/run` on a clean clone of CI_COMMIT, two cores (`taskset -c 0,1`, empty HOME) | 1 | CI_TIMES |
 
-The clean-clone run on d083e01 shared the machine for part of its time with the crossing
-records, the source-capacitance record and the 30-sample run at tt (up to 10 more ngspice
-processes), so its seconds are high by an unknown part. Even so the cost rose against the first
-conveyor (10,176 s of CPU on 4a853bd): half the calibration transients stop just after the supply
-ramp, where the new conveyor's folding node snaps back, and run again with finer step ceilings
-(design notes). On 2 cores the run would need about 9,400 s, over the 7,200 s allowed. A 2 ns
-ceiling now comes before the 1 ns one, which passed the point in every failing run tried; its
-effect on the whole run is not measured yet. This is the first item to mend.
+CI_NOTE
 
 ## Layout of the project
 
