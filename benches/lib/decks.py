@@ -74,16 +74,15 @@ xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 """
 
 
-STEP_CONTROLS = ("set xtrtol=14\ntran 1n {stop:.4g} 0 10n", "set xtrtol=7\ntran 1n {stop:.4g} 0 5n",
+STEP_CONTROLS = ("set xtrtol=14\ntran 1n {stop:.4g} 0 10n", "set xtrtol=14\ntran 1n {stop:.4g} 0 5n",
                  "set xtrtol=7\ntran 1n {stop:.4g} 0 2n", "set xtrtol=7\ntran 1n {stop:.4g} 0 1n")
 
 
 def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None, careful=0):
     """Calibration from a supply ramp and reset, the controller running in Icarus through d_cosim.
 
-    careful: 0 for the fast step control, 1 for that of every run before the cost was cut
-    (xtrtol 7, 5 ns), 2 and 3 for 2 and 1 ns ceilings; each is the next try where the one before
-    stops on a timestep too small.
+    careful: 0 for the fast step control, 1 for a 5 ns ceiling, 2 and 3 for 2 and 1 ns ceilings
+    at xtrtol 7; each is the next try where the one before stops on a timestep too small.
     """
     # done comes 68.5 clock periods (17.125 us) after reset release
     stop = stop or RESET_RELEASE + 17.25e-6 + AFTER_DONE
@@ -128,7 +127,9 @@ aout [{outputs}] [{pins}] logic_out"""
     # ceiling stopped just after the ramp, so neither is used.
     # the filter's integrators leave the rails just after the ramp, and the folding node of the second
     # conveyor snaps back there; a 5 ns ceiling stopped on it in 7 of 24 runs, 2 ns passed in the
-    # five runs tried, and 1 ns stays as the last try
+    # five runs tried, and 1 ns stays as the last try. The folding-node clamps' first trip after the
+    # ramp stops two ss_cold samples at 10 ns; a 5 ns ceiling at xtrtol 14 passes it at about the
+    # first attempt's cost, where xtrtol 7 took over 30 minutes a run.
     step = STEP_CONTROLS[int(careful)]
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures

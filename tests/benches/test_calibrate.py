@@ -95,7 +95,7 @@ def test_careful_transient_keeps_the_first_step_control():
     careful = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=1)
     fine = decks.transient("h.spice", "n.spice", "./c.vvp", 3.3, 1.2, careful=3)
     assert "option klu" not in fast and "tran 1n 2.175e-05 0 10n" in fast and "set xtrtol=14" in fast
-    assert "option klu" not in careful and "tran 1n 2.175e-05 0 5n" in careful and "set xtrtol=7" in careful
+    assert "option klu" not in careful and "tran 1n 2.175e-05 0 5n" in careful and "set xtrtol=14" in careful
     assert "tran 1n 2.175e-05 0 1n" in fine and "set xtrtol=7" in fine
 
 
