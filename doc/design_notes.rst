@@ -403,6 +403,13 @@ Bare clamp nets stopped the ss_cold calibration
    still stopped at 2.23 us. With 2 fF the overload moves fa1 by 0.287 V at ss_hot, against
    0.265 V with bare nets.
 
+Careful retry took half an hour
+   The two ss_cold samples that stop at the clamps' first trip ran again at xtrtol 7 with a 5 ns
+   ceiling, and each retry was still running after 30 minutes, which alone would have put CI on
+   two cores past its limit. With xtrtol 14 and a 5 ns ceiling sample 3 passed the point and
+   reached 3.5 us in 6,504 iterations, about the first attempt's pace, so the first retry now
+   keeps xtrtol 14; the xtrtol 7 runs with 2 and 1 ns ceilings stay as the later tries.
+
 fb1 falls after the supply ramp
    When both Xn pairs of the second conveyor steer into fb2 after the ramp, fb1's sink draws its
    52 uA through the folded branch, whose mirror cascode xpcb1 passes about 8 uA. pb1 collapses,
