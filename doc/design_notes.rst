@@ -416,6 +416,15 @@ fb1 falls after the supply ramp
    the folding cascode enters triode and fb1 falls about 0.3 V below rest. The clamps hold rises
    only, so cal_fold_excursion stays on the pending list.
 
+Y range lost at ff with wcs passives
+   At the crossing of ff transistors, wcs passives and 85 C the Y range reads 98.7 mV, against
+   243 mV before the clamps. The clamps are off there (gates at 0.008 to 0.027 V). The folding
+   cascodes now take their bias from rppd drops on the 3 uA branch that also sets the clamps'
+   margin, and with wcs passives the drops grow: the folding nodes rest at 0.42 to 0.50 V and the
+   NMOS output gates at 0.65 and 0.72 V, which leaves the cascodes 0.18 to 0.30 V. The locked
+   corners pair ff with bcs passives, where the range is 163 to 191 mV, so no row of CI sees it.
+   Not mended yet (pending list).
+
 DAC
 ---
 
@@ -475,6 +484,11 @@ Bypass after done too short at ff_cold
    The bypass after done lasts as long as late, enb through 1 Mohm and 2 pF. With 1 us vgf was
    still 0.53 mV from vg at ff_cold when the switch opened; at about 2 us it is within 0.07 mV at
    tt.
+
+Gate filter's load at ff with wcs passives
+   With the gate filter's switches and capacitor on vg, the one-code settling reads 253.0 ns at
+   ff transistors, wcs passives and 85 C, against 250 ns (249.5 ns before). Not mended yet
+   (pending list).
 
 Input diversion
 ---------------

@@ -82,8 +82,12 @@ THD and dynamic-range rows count only on the extracted core, which is not drawn 
 open whatever the schematic gives. Rows still open stand in `signoff/pending` with their reasons.
 
 Records made outside CI, with the commands that made them, are under `runs/`: the corner
-crossings of every block bench (`make crossings`), f0 and Q against the source capacitance
-(`make source_cap`) and the 30-sample mismatch run (`make mismatch`).
+crossings of every block bench (`make crossings`; runs/crossings_2.rst for the blocks changed by
+the clamps, the gate filter and the decision timing), f0 and Q against the source capacitance
+(`make source_cap`), the 30-sample mismatch runs at tt and ff_cold (`make mismatch`), and the
+attempts on the calibration cost and the conveyor noise. At the crossing of ff transistors, wcs
+passives and 85 C, which no locked corner reaches, the conveyor's Y range reads 98.7 mV against
+150 and the DAC's one-code settling 253 ns against 250; both stand in `signoff/pending`.
 
 ## Use
 
