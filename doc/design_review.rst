@@ -181,7 +181,7 @@ conveyor was redesigned (R22 to R29).
      - blocks bp_f0
      - k is 10/69 instead of 6/43, which lowers the replica's trip by 1.9 % of f0.
      - bp_f0 and code_error rows; the 30-sample record at tt (runs/, 0.991 to 1.023 MHz). The
-       run at ff_cold is not made yet.
+       run at ff_cold was stopped after three of its 31 runs (runs/mismatch_30.rst).
      - partly
    * - R18
      - Dumping iin into vcm (500 kohm, 20 pF) would lift vcm 0.5 V/us at 10 uA.

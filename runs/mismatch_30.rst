@@ -6,9 +6,16 @@ Run
    on commit d083e01 (the first command of ``make mismatch``), schematic, then
    ``python3 benches/mismatch_table.py --samples 30`` on its output. Each sample is one
    calibration transient from the supply ramp and the static runs at its code, as in CI. The
-   sensor runs were left out (their four rows print "not measured" in this run). The same run at
-   ff_cold was not made: most ff_cold calibrations need the finer step retries there (about 17
-   CPU-minutes each), and the 31 runs did not fit the time left.
+   sensor runs were left out (their four rows print "not measured" in this run).
+
+   The same run at ff_cold (``CALIBRATE_SENSOR=off signoff sim signoff/biquad.toml calibrate
+   --corner ff_cold --samples 30 -j 3``, the second command of ``make mismatch``) was started on
+   commit 30aa974 and stopped after the nominal run and two samples, for want of time: with other
+   runs sharing the machine each ff_cold transient took 12 to 20 minutes, and sample 4 stopped
+   at 0.97 us, in the supply ramp, and ran again. The three that finished gave codes 10, 11 and 9,
+   f0 1.0142, 1.0177 and 1.0121 MHz, Q 0.975, 0.982 and 0.982 and LP gain -0.004, -0.068 and
+   -0.114 dB, each within one code of the static search, in 60,373 to 61,741 iterations. The
+   30-sample record at ff_cold is still missing.
 
 Result at tt
    Every sample calibrated and gave its figures. BP f0 0.991 to 1.023 MHz (mean 1.0054, sigma
