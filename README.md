@@ -22,39 +22,34 @@ follower of vref, so the filter rests while the replica samples it.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` on commit d083e01 (its `signoff run`), each at the named
-corner without mismatch unless a sample is named. All are simulated on the schematic: SPICE
-netlists with junction areas and estimated wire loads. No layout exists yet and the model is not
-built, so no figure comes from an extraction or the model.
+All figures are simulated on the schematic: SPICE netlists with junction areas and estimated
+wire loads. No layout exists yet and the model is not built, so no figure comes from an
+extraction or the model. The calibration figures come from `signoff run signoff/biquad.toml` on
+commit 59e5275 (the circuit of this commit; its retry step control differs), stopped after the
+calibrate bench (run P); ss_cold without mismatch is from `signoff sim` on the circuit of commit
+afb2b3a, with the clamps before this commit's and xtrtol 14 (run A). Block figures at ss_cold are from the crossings record
+(runs/crossings_2.rst), whose ss_cold point is the locked corner. The clean-clone CI runs are in
+the budget section.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| BP f0 after calibration (MHz), bench calibrate | 0.999 | 1.000 | 1.016 | 1.006 | 0.95 to 1.05 | calibrate, schematic, CI d083e01 |
-| BP f0, four mismatch samples (MHz) | 1.003, 0.991, 1.008, 1.003 | 1.005, 0.991, 0.997, 1.004 | 1.008, 0.999, 1.005, 1.008 | 1.012, 0.996, 1.001, 1.012 | 0.95 to 1.05 | calibrate, schematic, CI d083e01 |
-| BP Q | 0.993 | 0.983 | 1.022 | 0.979 | 0.9 to 1.1 | calibrate, schematic, CI d083e01 |
-| BP Q, four mismatch samples | 0.984, 0.994, 0.989, 0.987 | 0.974, 0.985, 0.978, 0.978 | 1.013, 1.021, 1.016, 1.014 | 0.969, 0.981, 0.974, 0.974 | 0.9 to 1.1 | calibrate, schematic, CI d083e01 |
-| LP DC gain (dB) | -0.006 | -0.006 | -0.009 | -0.004 | -0.5 to 0.5 | calibrate, schematic, CI d083e01 |
-| LP DC gain, four mismatch samples (dB) | -0.218, -0.017, 0.010, 0.142 | -0.209, -0.031, 0.008, 0.127 | -0.208, -0.015, 0.006, 0.132 | -0.226, -0.025, 0.014, 0.147 | -0.5 to 0.5 | calibrate, schematic, CI d083e01 |
-| BP peak gain, HP gain at 10 MHz (dB), 2 pF source | -1.02, -1.07 | -1.08, -0.98 | -0.65, -0.78 | -1.25, -1.40 | reported | calibrate, schematic, CI d083e01 |
-| calibrated code, and the code whose f0 is nearest 1.00 MHz | 28, 28 | 19, 19 | 56, 54 | 9, 9 | within one code | calibrate, schematic, CI d083e01 |
-| BP f0 at the reset code 32 (MHz) | 1.048 | 1.197 | 0.802 | 1.392 | reported | calibrate, schematic, CI d083e01 |
-| calibration time after reset release (us) | 23.25 | 23.25 | 23.25 | 23.25 | <= 40 | calibrate, schematic, CI d083e01 |
-| VDD current after calibration (mA) | 0.466 | | | | <= 0.8 at tt | calibrate, schematic, CI d083e01 |
-| transient iterations of one calibration, all attempts | 106,049 | 158,616 | 68,977 | 160,457 | <= 45,000 (review R13) | calibrate, schematic, CI d083e01 |
-| LP THD, 10 uA peak at 200 kHz (dBc), bench thd | -62.1 | -62.0 | -58.0 | -58.8 | <= -40, extracted core | thd, schematic, CI d083e01 |
-| LP HD2 and HD3 (dBc) | -63.8, -68.4 | -64.5, -66.2 | -58.4, -76.2 | -73.9, -59.0 | HD2 <= -60 (review R11) | thd, schematic, CI d083e01 |
-| dynamic range (dB), bench noise | 58.91 | 59.70 | 58.32 | 59.53 | >= 58, extracted core | noise, schematic, CI d083e01 |
-| LP noise of conveyor 1 and 2 (nA) | 5.55, 5.35 | 5.07, 4.89 | 5.81, 5.77 | 5.26, 4.97 | <= 6 each (review R12) | noise, schematic, CI d083e01 |
-| X overshoot, 10 mV Y step (%), bench dxcc_step | 0.5 | 0.07 | 0.01 | 3.3 | <= 10 | dxcc_step, schematic, CI d083e01 |
-| DXCCII Rx at 1 MHz (ohm), bench dxcc_char | 300 | 259 | 443 | 192 | <= 100 (plan) | dxcc_char, schematic, CI d083e01 |
-| DXCCII input noise at 1 MHz (nV/rtHz) | 11.0 | 8.9 | 13.2 | 8.7 | <= 10 (plan) | dxcc_char, schematic, CI d083e01 |
-| DXCCII supply current (uA) | 206 | 205 | 203 | 210 | <= 230 (plan) | dxcc_char, schematic, CI d083e01 |
-| Zp against -Zn, four mismatch samples (%), bench dxcc_lin | 0.56 to 1.96 | 0.56 to 1.65 | 0.52 to 1.92 | 0.60 to 1.92 | <= 2.33 (0.2 dB, review R16) | dxcc_lin, schematic, CI d083e01 |
-| copy-error HD2 (dBc), nominal; worst of four samples at tt | -64.5; -56.6 | -64.9 | -61.9 | -65.4 | <= -60 (plan) | dxcc_lin, schematic, CI d083e01 |
-| vg loop phase margin (deg), bench vg_loop | 78.0 | 86.2 | 81.9 | 73.8 | >= 60 | vg_loop, schematic, CI d083e01 |
-| dump follower drive (uA), bench dump | 20.6 | 20.5 | 20.5 | 20.7 | >= 15 | dump, schematic, CI d083e01 |
-| run window minus T (ns), bench runwin | 0.058 | 0.090 | 0.109 | 0.029 | <= 0.75 (plan) | runwin, schematic, CI d083e01 |
-| DAC f0 step per code (%), bench dac_step | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) | dac_step, schematic, CI d083e01 |
+| BP f0 after calibration (MHz) | 1.005 | 0.992 (A) | 1.001 | 1.014 | 0.95 to 1.05 | calibrate, P |
+| BP f0, mismatch samples (MHz) | 0.998 to 1.008 | 0.997, 1.005 | 1.006 to 1.012 | | 0.95 to 1.05 | calibrate, P |
+| BP Q | 0.989 | 0.976 (A) | 1.019 | 0.975 | 0.9 to 1.1 | calibrate, P |
+| BP Q, mismatch samples | 0.982 to 0.998 | 0.981, 0.984 | 1.012 to 1.031 | | 0.9 to 1.1 | calibrate, P |
+| LP DC gain, mismatch samples (dB) | -0.113 to 0.065 | -0.107, -0.061 | -0.111 to 0.058 | | -0.5 to 0.5 | calibrate, P |
+| calibrated code, and the code nearest 1.00 MHz | 29, 29 | 19, 20 (A) | 55, 55 | 10, 9 | within one code | calibrate, P |
+| calibration time after reset release (us) | 17.13 | 17.13 | 17.13 | 17.13 | <= 40 | calibrate, P |
+| VDD current after calibration (mA) | 0.477 | | | | <= 0.8 at tt | calibrate, P |
+| transient iterations of one calibration | 56,504 to 57,169 | 57,014 to 57,781 | 51,762 to 52,699 | 60,373 | <= 45,000 (review R13) | calibrate, P |
+| folding-node excursion after the ramp (V) | 0.295 to 0.329 | 0.413 to 0.427 | 0.275 to 0.299 | 0.306 | <= 0.3 (review R22) | calibrate, P |
+| overload: folding-node excursion (V), LP back within 100 nA (us) | | 0.258, 2.24 | 0.287, 2.05 | | <= 0.3, <= 2.5 (review R22) | overload by hand (ss_hot), crossings (ss_cold) |
+| LP noise of conveyor 1 and 2 (nA) | 5.59, 5.39 | | 5.89, 5.84 | | <= 4.5 each (review R24) | noise, tt on 2c60b7f, ss_hot with this commit's clamps on bare nets |
+| dynamic range, no input and 10 uA DC (dB) | 58.87, 58.55 | | 58.23 (no input) | | >= 60 on the schematic (review R24); >= 58 extracted | noise, tt on 2c60b7f, ss_hot as above |
+| DAC 32-code step to a quarter code (ns) | 97.1 | 110.5 | 118.7 | 78.5 | <= 500 (review R23) | dac_step on afb2b3a |
+| vg loop phase margin, filter in circuit and bypassed (deg) | 83.3, 88.3 | 89.8, 97.9 | 86.7, 88.9 | 79.3, 87.6 | >= 60 | vg_loop on afb2b3a |
+| DXCCII Rx (ohm), Y range (mV), supply (uA) | 300, 238, 209.8 | 258, 201, 207.6 | 443, 293, 207.3 | 192, 182, 213.9 | <= 100, >= 150, <= 230 | dxcc_char with this commit's clamps on bare nets; ss_cold from the crossings |
+| X overshoot, 10 mV Y step (%) | 0.39 | 0.11 | 0 | 5.03 | <= 10 | dxcc_step, as above |
 
 The conveyor was redesigned for noise and matching: every output and copy device has 3 kohm of
 rppd in its source and is larger, and the compensation was retuned. The price is Rx (300 ohm at
@@ -102,7 +97,8 @@ Set up and run on a fresh machine (ngspice 45, Icarus 13, the IHP kit under `$PD
 bench's rows misses. At tt the bench calibrates three times, without input and with the sensor
 driving 10 uA DC and 10 uA peak at 200 kHz. Two of its rows miss at tt today, cal_iterations
 (about 56,000 transient iterations against 45,000) and cal_fold_excursion, so `make` prints the
-right figures and still exits 1 (MAKE_TIME).
+right figures and still exits 1. Its duration on a fresh clone was not measured on this commit: the
+run was stopped to leave the cores to CI.
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure
 to the specification. Only its last line SIGNOFF PASS means signed off; while items stand in
@@ -118,18 +114,33 @@ transient iterations, which do not depend on the machine's load.
 
 | run | count in one CI run | cost of each |
 |---|---|---|
-| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 51,000 to 61,000 transient iterations; two ss_cold samples stop at 2.34 us and run again with the careful step control (CAREFUL_COST) |
+| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 51,000 to 61,000 transient iterations; ss_cold samples 3 and 4 stop at 2.34 us (and ff_cold sample 4 at 0.97 us in the ff_cold mismatch run) and run again at a 5 ns ceiling; the stopped attempts cost about 12,000 iterations each |
 | calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | as above |
-| static .ac runs after a calibration, one a code (its code, code 32 and two neighbours) | 96 | one operating point each |
+| static .ac runs after a calibration, one a code (its code, code 32 and two neighbours), and the sensor's | about 100 | one operating point each |
 | supply ramp of the static deck before the searches of thd, noise and overload (4 us) | 12 | about 6,000 transient iterations |
 | .ac search of thd, noise and overload, one run a code | 60 | one operating point each |
 | thd transient at the searched code (15 us, 2 ns steps, no switching) | 4 | |
 | noise at the searched code and two codes either side, with and without 10 uA DC | 40 | |
 | overload transient (7 us) | 4 | about 8,000 to 9,500 transient iterations |
 | block decks (vg_table to dump, dxcc_lin with four samples at every corner) at every corner, ctrl_reset and both faults | 63 | seconds each |
-| whole `.ci/run` on a clean clone of CI_COMMIT, two cores (`taskset -c 0,1`, empty HOME) | 1 | CI_TIMES |
+| whole `.ci/run` on a clean clone, two cores | 1 | not completed: see below |
 
-CI_NOTE
+The whole CI was not completed on two cores for this commit. A clean clone of 30aa974 (the
+circuit and benches of this commit) ran under `taskset -c 0,1 bash .ci/run` with an empty HOME
+and was stopped after 52 minutes, when its calibrate bench had finished 10 of its 27
+calibration transients, because the time left did not allow it to finish. Other runs shared the
+machine's remaining six cores for the whole time (the crossings, the start of the ff_cold
+mismatch run and a second clean-clone CI on those six cores), and under that load a calibration
+transient took 9 to 20 minutes of wall time against 6 to 7 on a quieter machine. At 6 to 7
+minutes a transient the calibrate bench alone would need about 90 minutes on two cores, so the
+6,000 s budget would not be met: the transients' cost (51,000 to 61,000 iterations, plus the three
+retries) and the noise bench's five codes with and without DC are what must shrink. The
+earlier record stands as the last complete one: 7,867 s wall and 15,569 s of CPU on two cores
+for commit 73639a2, with 14 of its 20 calibrations retried.
+
+A second clean clone, of 2683b83, ran under `taskset -c 2-7` at the same time to check the
+verdict on the pending list; it had not finished its calibrate bench when this was written, so
+no clean-clone verdict of this commit is recorded here.
 
 ## Layout of the project
 
