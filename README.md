@@ -56,7 +56,7 @@ rppd in its source and is larger, and the compensation was retuned. The price is
 tt); C1 and C2 recentre the f0 and Q that it moves, and the design notes give the trade. Each
 folding node of the conveyors has a clamp that senses it with an NMOS gate, so that an overload
 at iin (200 uA for 2 us) moves no folding node by more than 0.3 V and LP is back within 100 nA
-2.0 to 2.3 us after it. The filter's resistor gates sit behind a 4 kHz low-pass (vgf), which
+1.9 to 2.3 us after it. The filter's resistor gates sit behind a 4 kHz low-pass (vgf), which
 keeps the DAC's noise out of R2 when the sensor drives DC. The controller decides in four clock
 periods, and the calibration ends 17.1 us after reset release.
 
