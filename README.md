@@ -114,7 +114,7 @@ transient iterations, which do not depend on the machine's load.
 
 | run | count in one CI run | cost of each |
 |---|---|---|
-| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 51,000 to 61,000 transient iterations; ss_cold samples 3 and 4 stop at 2.34 us (and ff_cold sample 4 at 0.97 us in the ff_cold mismatch run) and run again at a 5 ns ceiling; the stopped attempts cost about 12,000 iterations each |
+| calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 51,000 to 61,000 transient iterations; ss_cold samples 3 and 4 stop at 2.34 us and ff_cold sample 4 at 0.97 us, and run again at a 5 ns ceiling; the stopped attempts cost about 12,000 iterations each |
 | calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | as above |
 | static .ac runs after a calibration, one a code (its code, code 32 and two neighbours), and the sensor's | about 100 | one operating point each |
 | supply ramp of the static deck before the searches of thd, noise and overload (4 us) | 12 | about 6,000 transient iterations |
@@ -138,9 +138,13 @@ retries) and the noise bench's five codes with and without DC are what must shri
 earlier record stands as the last complete one: 7,867 s wall and 15,569 s of CPU on two cores
 for commit 73639a2, with 14 of its 20 calibrations retried.
 
-A second clean clone, of 2683b83, ran under `taskset -c 2-7` at the same time to check the
-verdict on the pending list; it had not finished its calibrate bench when this was written, so
-no clean-clone verdict of this commit is recorded here.
+A second clean clone, of 2683b83, ran `.ci/run` under `taskset -c 2-7` (six cores, empty HOME):
+wall 3,833 s, children's CPU 19,844 s. It ended SIGNOFF FAIL on one item alone: the pending row
+tran_retried, under which nothing failed, because the row judged the nominal runs only and the
+three retries were in mismatch samples (ss_cold 3 and 4, ff_cold 4). The row now holds every
+mismatch sample of the bench, as it was meant to, so those retries fail it under its pending
+row; no whole run has been made since that change. Every other item that failed stood on the
+pending list.
 
 ## Layout of the project
 
