@@ -403,6 +403,18 @@ Bare clamp nets stopped the ss_cold calibration
    still stopped at 2.23 us. With 2 fF the overload moves fa1 by 0.287 V at ss_hot, against
    0.265 V with bare nets.
 
+Retry row judged the runs without mismatch only
+   tran_retried first carried no samples, so it judged the four nominal calibrations and the
+   sensor runs, which all ran through, while ss_cold samples 3 and 4 and ff_cold sample 4 had
+   run again. The six-core clean-clone run on 2683b83 ended SIGNOFF FAIL because its pending row
+   had nothing under it. The row now holds the bench's four mismatch samples at every corner.
+
+Crossing table refused two benches
+   vg_loop prints each figure twice (filter bypassed and in circuit), which signoff sums up as a
+   range, and dxcc_lin prints a second summary line for its mismatch samples. The crossings
+   script took both as garbled output. It now reads a range as (lowest, highest) and the
+   nominal line of a bench with samples, with test cases for both and for a reversed range.
+
 Careful retry took half an hour
    The two ss_cold samples that stop at the clamps' first trip ran again at xtrtol 7 with a 5 ns
    ceiling, and each retry was still running after 30 minutes, which alone would have put CI on

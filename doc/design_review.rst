@@ -246,8 +246,9 @@ conveyor was redesigned (R22 to R29).
        (five analog edges a decision) and the calibration 17.1 us instead of 23.3 us; the run
        window formed as rclk and not arm. Every calibration still starts from the supply ramp.
        A transient costs 50,000 to 61,000 iterations, still over the row (runs/cal_iterations_5).
-     - cal_iterations, tran_retried and sar_settle rows at every corner; ``make`` on a fresh
-       clone; ``.ci/run`` on two cores (README).
+     - cal_iterations and sar_settle rows at every corner; tran_retried at every corner and in
+       the bench's four mismatch samples; ``make`` on a fresh clone; ``.ci/run`` on two cores
+       (README).
      - partly
    * - R24
      - Dynamic range judged at its best: measured at the searched code while calibration may

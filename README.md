@@ -22,34 +22,47 @@ follower of vref, so the filter rests while the replica samples it.
 
 ## Results
 
-All figures are simulated on the schematic: SPICE netlists with junction areas and estimated
-wire loads. No layout exists yet and the model is not built, so no figure comes from an
-extraction or the model. The calibration figures come from `signoff run signoff/biquad.toml` on
-commit 59e5275 (the circuit of this commit; its retry step control differs), stopped after the
-calibrate bench (run P); ss_cold without mismatch is from `signoff sim` on the circuit of commit
-afb2b3a, with the clamps before this commit's and xtrtol 14 (run A). Block figures at ss_cold are from the crossings record
-(runs/crossings_2.rst), whose ss_cold point is the locked corner. The clean-clone CI runs are in
-the budget section.
+Figures from the clean-clone `.ci/run` on commit 200d782 under `taskset -c 0,1` (its `signoff
+run`, run C below), each at the named corner without mismatch unless samples are named. All are
+simulated on the schematic: SPICE netlists with junction areas and estimated wire loads. No
+layout exists yet and the model is not built, so no figure comes from an extraction or the
+model. The same figures came from the six-core clean-clone run on 2683b83, whose circuit and
+benches are the same.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| BP f0 after calibration (MHz) | 1.005 | 0.992 (A) | 1.001 | 1.014 | 0.95 to 1.05 | calibrate, P |
-| BP f0, mismatch samples (MHz) | 0.998 to 1.008 | 0.997, 1.005 | 1.006 to 1.012 | | 0.95 to 1.05 | calibrate, P |
-| BP Q | 0.989 | 0.976 (A) | 1.019 | 0.975 | 0.9 to 1.1 | calibrate, P |
-| BP Q, mismatch samples | 0.982 to 0.998 | 0.981, 0.984 | 1.012 to 1.031 | | 0.9 to 1.1 | calibrate, P |
-| LP DC gain, mismatch samples (dB) | -0.113 to 0.065 | -0.107, -0.061 | -0.111 to 0.058 | | -0.5 to 0.5 | calibrate, P |
-| calibrated code, and the code nearest 1.00 MHz | 29, 29 | 19, 20 (A) | 55, 55 | 10, 9 | within one code | calibrate, P |
-| calibration time after reset release (us) | 17.13 | 17.13 | 17.13 | 17.13 | <= 40 | calibrate, P |
-| VDD current after calibration (mA) | 0.477 | | | | <= 0.8 at tt | calibrate, P |
-| transient iterations of one calibration | 56,504 to 57,169 | 57,014 to 57,781 | 51,762 to 52,699 | 60,373 | <= 45,000 (review R13) | calibrate, P |
-| folding-node excursion after the ramp (V) | 0.295 to 0.329 | 0.413 to 0.427 | 0.275 to 0.299 | 0.306 | <= 0.3 (review R22) | calibrate, P |
-| overload: folding-node excursion (V), LP back within 100 nA (us) | | 0.258, 2.24 | 0.287, 2.05 | | <= 0.3, <= 2.5 (review R22) | overload by hand (ss_hot), crossings (ss_cold) |
-| LP noise of conveyor 1 and 2 (nA) | 5.59, 5.39 | | 5.89, 5.84 | | <= 4.5 each (review R24) | noise, tt on 2c60b7f, ss_hot with this commit's clamps on bare nets |
-| dynamic range, no input and 10 uA DC (dB) | 58.87, 58.55 | | 58.23 (no input) | | >= 60 on the schematic (review R24); >= 58 extracted | noise, tt on 2c60b7f, ss_hot as above |
-| DAC 32-code step to a quarter code (ns) | 97.1 | 110.5 | 118.7 | 78.5 | <= 500 (review R23) | dac_step on afb2b3a |
-| vg loop phase margin, filter in circuit and bypassed (deg) | 83.3, 88.3 | 89.8, 97.9 | 86.7, 88.9 | 79.3, 87.6 | >= 60 | vg_loop on afb2b3a |
-| DXCCII Rx (ohm), Y range (mV), supply (uA) | 300, 238, 209.8 | 258, 201, 207.6 | 443, 293, 207.3 | 192, 182, 213.9 | <= 100, >= 150, <= 230 | dxcc_char with this commit's clamps on bare nets; ss_cold from the crossings |
-| X overshoot, 10 mV Y step (%) | 0.39 | 0.11 | 0 | 5.03 | <= 10 | dxcc_step, as above |
+| BP f0 after calibration (MHz) | 1.005 | 0.992 | 1.001 | 1.014 | 0.95 to 1.05 | calibrate, schematic, run C |
+| BP f0, four mismatch samples (MHz) | 0.998 to 1.008 | 0.997 to 1.010 | 1.006 to 1.012 | 1.012 to 1.018 | 0.95 to 1.05 | calibrate, schematic, run C |
+| BP Q | 0.989 | 0.975 | 1.019 | 0.975 | 0.9 to 1.1 | calibrate, schematic, run C |
+| BP Q, four mismatch samples | 0.982 to 0.998 | 0.969 to 0.984 | 1.012 to 1.031 | 0.967 to 0.982 | 0.9 to 1.1 | calibrate, schematic, run C |
+| LP DC gain (dB) | -0.006 | -0.006 | -0.010 | -0.004 | -0.5 to 0.5 | calibrate, schematic, run C |
+| LP DC gain, four mismatch samples (dB) | -0.113 to 0.065 | -0.107 to 0.061 | -0.111 to 0.058 | -0.114 to 0.070 | -0.5 to 0.5 | calibrate, schematic, run C |
+| BP peak gain, HP gain at 10 MHz (dB), 2 pF source | -1.06, -1.12 | -1.18, -1.07 | -0.69, -0.79 | -1.30, -1.48 | reported | calibrate, schematic, run C |
+| calibrated code, and the code whose f0 is nearest 1.00 MHz | 29, 29 | 19, 20 | 55, 55 | 10, 9 | within one code | calibrate, schematic, run C |
+| BP f0 at the reset code 32 (MHz) | 1.041 | 1.187 | 0.798 | 1.382 | reported | calibrate, schematic, run C |
+| calibration time after reset release (us) | 17.13 | 17.13 | 17.13 | 17.13 | <= 40 | calibrate, schematic, run C |
+| VDD current after calibration (mA) | 0.477 | | | | <= 0.8 at tt | calibrate, schematic, run C |
+| transient iterations of the costliest calibration without mismatch | 57,169 | 57,505 | 51,762 | 60,373 | <= 45,000 (review R13) | calibrate, schematic, run C |
+| calibrations that ran again (samples included) | 0 | 2 of 5 (samples 3, 4) | 0 | 1 of 5 (sample 4) | 0 (review R23) | calibrate, schematic, run C |
+| folding-node excursion after the ramp (V) | 0.305 | 0.404 | 0.275 | 0.306 | <= 0.3 (review R22) | calibrate, schematic, run C |
+| overload: folding-node excursion (V) | 0.254 | 0.258 | 0.287 | 0.219 | <= 0.3 (review R22) | overload, schematic, run C |
+| overload: LP back within 100 nA (us) | 1.98 | 2.24 | 2.05 | 2.00 | <= 2.5 (review R22) | overload, schematic, run C |
+| LP THD, 10 uA peak at 200 kHz (dBc) | -62.8 | -61.6 | -58.5 | -60.4 | <= -40, extracted core | thd, schematic, run C |
+| LP HD2 (dBc) | -64.1 | -63.4 | -58.9 | -75.2 | <= -60 (review R11) | thd, schematic, run C |
+| dynamic range, no input and with 10 uA DC (dB) | 58.85, 58.53 | 59.73, 59.41 | 58.23, 57.98 | 59.52, 59.13 | >= 60 schematic (review R24); >= 58 extracted core | noise, schematic, run C |
+| LP noise of conveyor 1 and 2 (nA) | 5.60, 5.40 | 5.06, 4.88 | 5.89, 5.84 | 5.28, 4.98 | <= 4.5 each (review R24) | noise, schematic, run C |
+| X overshoot, 10 mV Y step (%) | 0.38 | 0.11 | 0.00 | 4.99 | <= 10 | dxcc_step, schematic, run C |
+| DXCCII Rx at 1 MHz (ohm) | 300 | 258 | 443 | 192 | <= 100 (plan) | dxcc_char, schematic, run C |
+| DXCCII input noise at 1 MHz (nV/rtHz) | 11.0 | 8.9 | 13.2 | 8.7 | <= 10 (plan) | dxcc_char, schematic, run C |
+| DXCCII Y range (mV) | 238 | 201 | 293 | 182 | >= 150 | dxcc_char, schematic, run C |
+| DXCCII supply current (uA) | 209.8 | 207.6 | 207.3 | 213.9 | <= 230 (plan) | dxcc_char, schematic, run C |
+| copy-error HD2 (dBc), nominal; worst of four samples at tt | -64.8; -54.3 | -64.4 | -61.7 | -65.6 | <= -60 (plan) | dxcc_lin, schematic, run C |
+| vg loop phase margin, worse of filter in circuit and bypassed (deg) | 83.3 | 89.8 | 86.7 | 79.3 | >= 60 | vg_loop, schematic, run C |
+| DAC one-code settling; 32-code step to a quarter code (ns) | 215.5; 97.1 | 227.8; 110.5 | 246.0; 118.7 | 188.0; 78.5 | <= 250; <= 500 (review R23) | dac_step, schematic, run C |
+| DAC f0 step per code (%) | 1.25 | 1.52 | 0.92 | 1.63 | <= 2 (plan) | dac_step, schematic, run C |
+| replica decay constant error (%) | 1.65 | 1.75 | 1.90 | 1.19 | <= 1 (review R5) | replica, schematic, run C |
+| run window minus T (ns) | 0.063 | 0.071 | 0.089 | 0.047 | <= 0.75 (plan) | runwin, schematic, run C |
+| dump follower drive (uA) | 20.6 | 20.5 | 20.5 | 20.7 | >= 15 | dump, schematic, run C |
 
 The conveyor was redesigned for noise and matching: every output and copy device has 3 kohm of
 rppd in its source and is larger, and the compensation was retuned. The price is Rx (300 ohm at
