@@ -95,12 +95,13 @@ alter vzp acmag=0
 alter vzo acmag=0
 alter vzn acmag=0
 
-* y range: both x slopes within 1% of ideal, measured outward from vcm
-dc vy 1.2 1.6 1m
+* y range: both x slopes within 1% of ideal, measured outward from vcm; 0.6 v each way, since
+* at ss_hot the low side stayed within 1% down to 0.8 v and the measure found no edge
+dc vy 1.2 1.8 1m
 let slope_err = abs(deriv(v(xp)) - 1) + abs(deriv(v(xn)) + 1)
 meas dc y_hi find v(y) when slope_err=0.01 rise=1
 set y_hi = "$&y_hi"
-dc vy 1.2 0.8 -1m
+dc vy 1.2 0.6 -1m
 let slope_err = abs(deriv(v(xp)) - 1) + abs(deriv(v(xn)) + 1)
 meas dc y_lo find v(y) when slope_err=0.01 rise=1
 let y_range_mv = ($y_hi - 1.2)*1e3

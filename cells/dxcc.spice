@@ -4,7 +4,7 @@
 xpb ib ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 ua from ib, unit of every pmos mirror
 xpbn vbn ib vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 ua into the sink reference
 xnb vbn vbn sb vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ degenerated like the sinks, so the ratio holds
-xrb sb vss vss rppd w=1u l=184u $ 48 kohm, about 0.3 v
+xrb sb vss vss rppd w=1u l=128u $ 33 kohm, about 0.2 v: at 0.3 v the sinks had 0.12 v left at ff, wcs passives and 85 c, and the y range was 99 mv
 xpbn2 vbn2 ib vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 ua
 xnb2 vbn2 vbn2 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ plain reference for the small sinks
 xpbc vbnc ib vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 ua
@@ -50,9 +50,9 @@ xpib fa2 y sa sa sg13_hv_pmos w=120u l=0.6u ng=12 as=25.8p ad=22.8p ps=145.2u pd
 
 * xp follower: folded cascode
 xnka1 fa1 vbn ra1 vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 16 ua sink, 4 ua branch
-xra1 ra1 vss vss rppd w=2.67u l=184u $ degeneration for low sink noise
+xra1 ra1 vss vss rppd w=2.67u l=128u $ degeneration for low sink noise
 xnka2 fa2 vbn ra2 vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as xnka1
-xra2 ra2 vss vss rppd w=2.67u l=184u
+xra2 ra2 vss vss rppd w=2.67u l=128u
 xnca1 pa1 vbnf fa1 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
 xnca2 na vbnf fa2 vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ folding cascode
 xpma1 ta1 pa1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror, short for a fast pole in the folded branch
@@ -127,14 +127,14 @@ xpib2b fb2 vcm sb2 sb2 sg13_hv_pmos w=90u l=1.2u ng=6 as=21.6p ad=17.1p ps=122.9
 
 * xn stage: folded cascode
 xnkb1 fb1 vbn rb1 vss sg13_hv_nmos w=52u l=1u ng=1 as=17.68p ad=17.68p ps=104.7u pd=104.7u $ 52 ua sink, 4 ua branch
-xrb1 rb1 vss vss rppd w=8.67u l=184u
+xrb1 rb1 vss vss rppd w=8.67u l=128u
 xnkb2 fb2 vbn rb2 vss sg13_hv_nmos w=52u l=1u ng=1 as=17.68p ad=17.68p ps=104.7u pd=104.7u $ as xnkb1
-xrb2 rb2 vss vss rppd w=8.67u l=184u
+xrb2 rb2 vss vss rppd w=8.67u l=128u
 xncb1 pb1 vbnfb fb1 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
 xncb2 nb vbnfb fb2 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
 xpmb1 tb1 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror, short as xpma1
 xpmb2 tb2 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output
-xpcb1 pb1 vbpc tb1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
+xpcb1 pb1 vbpc tb1 vdd sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ mirror cascode, six times xpcb2: it passes fb1's sink current when both pairs steer into fb2
 xpcb2 pb vbpc tb2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xnfb pb vabn nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ floating class-ab control
 xpfb nb vabp pb pb sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ floating class-ab control

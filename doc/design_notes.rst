@@ -422,11 +422,44 @@ Careful retry took half an hour
    reached 3.5 us in 6,504 iterations, about the first attempt's pace, so the first retry now
    keeps xtrtol 14; the xtrtol 7 runs with 2 and 1 ns ceilings stay as the later tries.
 
-fb1 falls after the supply ramp
+fb1 fell after the supply ramp
    When both Xn pairs of the second conveyor steer into fb2 after the ramp, fb1's sink draws its
-   52 uA through the folded branch, whose mirror cascode xpcb1 passes about 8 uA. pb1 collapses,
-   the folding cascode enters triode and fb1 falls about 0.3 V below rest. The clamps hold rises
-   only, so cal_fold_excursion stays on the pending list.
+   52 uA through the folded branch, whose mirror cascode xpcb1 (4/1 um) passed about 8 uA. pb1
+   collapsed to 0.29 V, the folding cascode entered triode and fb1 fell 0.30 V below rest at tt
+   and 0.40 V at ss_cold. xpcb1 is now 24/1 um, six times its output-side twin xpcb2, whose size
+   sets the pole at pb: in 3.5 us copies of the calibration deck fb1 falls 0.16 V at tt (16/1 um)
+   and 0.16 V at ss_cold (24/1 um; 0.24 V at 16/1 um). The Y range reads 245 mV at tt
+   against 238 mV before, and the Xn offset 0.26 mV against 0.43 mV.
+
+Follower fall clamps took the Y range
+   A first fix put an NMOS follower from vdd on each Xn folding node, twice the cascode's density
+   with its gate 0.15 V below the cascode's (a 50 kohm rppd under vbnfb). It held fb1's fall to
+   0.16 V at tt and ss_cold and carried only 0.05 to 0.15 uA at rest, but the Y range at tt fell
+   from 241 to 176 mV: the follower's 1/gm (about 230 kohm) sits under the folding cascode, in
+   place of the degenerated sink's far higher output resistance, and the Xn loop lost DC gain,
+   as the PMOS clamps had before. The 50 kohm alone kept 241 mV. Both were taken out again.
+
+Cold corners spent the transient reordering the matrix
+   The same 57,000 iterations took 1,286 s at ss_cold and 820 s at ff_cold against 334 s at tt,
+   and the factorisation alone 876 and 428 s against 66 s. Sparse rejects a pivot below its
+   absolute tolerance (1e-13 S) and reorders; at the cold corners the off devices' conductances
+   are that small. With pivtol 1e-20 the ss_cold transient took 230 s (34 s factorising) and
+   the ff_cold one 287 s, at the same codes (19 at ss_cold, 10 at ff_cold, 21 and 19 in ss_cold
+   samples 3 and 4) and within 0.3 % of the iterations. rshunt 1e12 on top of it moved the stops
+   elsewhere (ff_cold at 1.16 us, ss_cold sample 4 at 2.82 us), so it is not used.
+
+A 10 ns ceiling stopped three mismatch samples
+   With the pivot tolerance the ss_cold samples 3 and 4 ran through at a 10 ns ceiling, but
+   ff_cold sample 4 still stopped at 0.97 us in the supply ramp, and a copy of the ss_cold deck
+   with trial fall clamps stopped at 2.80 us where the clamps first tripped. Each stop is a
+   Newton failure down to a 1.25e-20 s step, and which run stops moves with any change to the
+   matrix. Both ran through with a 5 ns ceiling, for about 7 % more iterations, so the first
+   attempt now uses it; xtrtol 7 with 2 and 1 ns ceilings stay as the retries.
+
+Y-range sweep ended inside the range
+   After the mirror cascode change the low side of the Y range at ss_hot stayed within 1 % of
+   the ideal slope down to 0.8 V, the end of the sweep, and the measure found no edge, so
+   dxcc_char gave no figure there. The sweep now runs 0.6 V each way from vcm.
 
 Y range lost at ff with wcs passives
    At the crossing of ff transistors, wcs passives and 85 C the Y range reads 98.7 mV, against

@@ -77,6 +77,12 @@ xbq iin ilp ibp ihp ilp2 vref ibias rclk c0 c1 c2 c3 c4 c5 vcm_fast en smp
 STEP_CONTROLS = ("set xtrtol=14\ntran 1n {stop:.4g} 0 10n", "set xtrtol=14\ntran 1n {stop:.4g} 0 5n",
                  "set xtrtol=7\ntran 1n {stop:.4g} 0 2n", "set xtrtol=7\ntran 1n {stop:.4g} 0 1n")
 
+# Sparse's default pivot tolerance (1e-13) turned down pivots at the cold corners, where the off
+# devices' conductances are that small, and reordered the matrix again and again: at ss_cold the
+# factorisation took 876 of a transient's 1,286 seconds, against 66 of 334 at tt, for the same
+# 57,000 iterations. At 1e-20 it takes 34 of 230 seconds there, with the same code and levels.
+PIVOT = "option pivtol=1e-20"
+
 
 def transient(header, netlist, vvp, vdd, vddd, source="iin_dc 0 iin dc 0", stop=None, careful=0):
     """Calibration from a supply ramp and reset, the controller running in Icarus through d_cosim.
@@ -133,7 +139,7 @@ aout [{outputs}] [{pins}] logic_out"""
     step = STEP_CONTROLS[int(careful)]
     return (f"calibration transient\n{common(header, netlist)}"
             + circuit(source, supply, clock, controls) + measures
-            + ".control\nset num_threads=1\n" + step.format(stop=stop) + "\n"
+            + ".control\nset num_threads=1\n" + PIVOT + "\n" + step.format(stop=stop) + "\n"
             + f"rusage all\nwrnodev {END_STATE}\n.endc\n.end\n")
 
 

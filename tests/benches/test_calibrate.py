@@ -97,6 +97,9 @@ def test_careful_transient_keeps_the_first_step_control():
     assert "option klu" not in fast and "tran 1n 2.175e-05 0 10n" in fast and "set xtrtol=14" in fast
     assert "option klu" not in careful and "tran 1n 2.175e-05 0 5n" in careful and "set xtrtol=14" in careful
     assert "tran 1n 2.175e-05 0 1n" in fine and "set xtrtol=7" in fine
+    # the pivot tolerance comes before the analysis in every attempt
+    for deck in (fast, careful, fine):
+        assert deck.index("option pivtol=1e-20") < deck.index("tran 1n")
 
 
 def fake_ngspice(outcomes, calls):
