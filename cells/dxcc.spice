@@ -134,7 +134,8 @@ xncb1 pb1 vbnfb fb1 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.6
 xncb2 nb vbnfb fb2 vss sg13_hv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ folding cascode
 xpmb1 tb1 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror, short as xpma1
 xpmb2 tb2 pb1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output
-xpcb1 pb1 vbpc tb1 vdd sg13_hv_pmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ mirror cascode, six times xpcb2: it passes fb1's sink current when both pairs steer into fb2
+xpcb1 pb1 vbpc tb1 vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror cascode, twice xpcb2 to pass fb1's sink current when both pairs steer into fb2; 24 um took the x overshoot to 11.5 % at ff, 85 c, 3.6 v
+xnhb1 vdd vbpc pb1 vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off at rest, its gate 0.72 v below pb1 at tt; feeds the folding cascode once pb1 falls below vbpc - vt, so fb1 stays near rest; small, as pb1's capacitance sets the x overshoot
 xpcb2 pb vbpc tb2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror cascode
 xnfb pb vabn nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ floating class-ab control
 xpfb nb vabp pb pb sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ floating class-ab control

@@ -462,13 +462,16 @@ Y-range sweep ended inside the range
    dxcc_char gave no figure there. The sweep now runs 0.6 V each way from vcm.
 
 Y range lost at ff with wcs passives
-   At the crossing of ff transistors, wcs passives and 85 C the Y range reads 98.7 mV, against
+   At the crossing of ff transistors, wcs passives and 85 C the Y range read 98.7 mV, against
    243 mV before the clamps. The clamps are off there (gates at 0.008 to 0.027 V). The folding
-   cascodes now take their bias from rppd drops on the 3 uA branch that also sets the clamps'
-   margin, and with wcs passives the drops grow: the folding nodes rest at 0.42 to 0.50 V and the
-   NMOS output gates at 0.65 and 0.72 V, which leaves the cascodes 0.18 to 0.30 V. The locked
-   corners pair ff with bcs passives, where the range is 163 to 191 mV, so no row of CI sees it.
-   Not mended yet (pending list).
+   nodes' rest level follows the NMOS diode xnqf and falls about 0.1 V at ff and 85 C, as do
+   the NMOS output gates above the folding cascodes, but the sinks' degeneration drop stayed at
+   0.30 V: fb2 rested at 0.42 V over rb2 at 0.30 V, which left the 52 uA sink 0.12 V (0.24 V at
+   tt), and fa2's sink 0.16 V. The sinks and their reference xrb now drop 0.2 V (128 um of rppd
+   instead of 184). By dxcc_char at that crossing the Y range is 184 mV, and at tt 282 mV (245
+   before); the conveyor's input noise reads 11.34 nV/rtHz at tt against 11.01, and the noise
+   bench at ss_hot gives 5.91 and 5.89 nA for the two conveyors against 5.89 and 5.84, DR
+   58.19 dB against 58.23 (commit 7e7a816 against the CI run on 2683b83).
 
 DAC
 ---
