@@ -426,10 +426,16 @@ fb1 fell after the supply ramp
    When both Xn pairs of the second conveyor steer into fb2 after the ramp, fb1's sink draws its
    52 uA through the folded branch, whose mirror cascode xpcb1 (4/1 um) passed about 8 uA. pb1
    collapsed to 0.29 V, the folding cascode entered triode and fb1 fell 0.30 V below rest at tt
-   and 0.40 V at ss_cold. xpcb1 is now 24/1 um, six times its output-side twin xpcb2, whose size
-   sets the pole at pb: in 3.5 us copies of the calibration deck fb1 falls 0.16 V at tt (16/1 um)
-   and 0.16 V at ss_cold (24/1 um; 0.24 V at 16/1 um). The Y range reads 245 mV at tt
-   against 238 mV before, and the Xn offset 0.26 mV against 0.43 mV.
+   and 0.40 V at ss_cold. A 24/1 um xpcb1 held the fall to 0.16 V at ss_cold (16/1 um: 0.16 V at
+   tt), but the X step overshoot rose from 5.2 to 11.5 % at ff, bcs passives, 85 C and 3.6 V
+   (dxcc_step at that crossing): the overshoot follows pb1's node and xpcb1's size (12/0.5 um,
+   half the area of 24/1 um, gave 11.3 %), and 12/1 um kept 7.8 % but let fb1 fall 0.35 V at
+   ss_cold once the sinks had less degeneration (below). xpcb1 is now 8/1 um, and an NMOS follower
+   xnhb1 (1/0.5 um) from vdd with its gate on vbpc, 0.72 V below pb1 at rest at tt and so off,
+   feeds the folding cascode once pb1 has fallen a threshold below vbpc. In 3.5 us copies of the
+   calibration deck fb1 falls 0.24 V at ss_cold (0.16 V at tt with xpcb1 still 4/1 um), and the
+   overshoot reads 7.1 % at that crossing and 9.4 % at ss, bcs passives and 85 C (9.5 % before).
+   With a 4/0.5 um follower, about 3 fF more on pb1, the latter read 10.4 %.
 
 Follower fall clamps took the Y range
    A first fix put an NMOS follower from vdd on each Xn folding node, twice the cascode's density
