@@ -233,8 +233,12 @@ conveyor was redesigned (R22 to R29).
        that sets the clamps' margin with NMOS thresholds and rppd alone. The overload moves no
        folding node by more than about 0.29 V. The replica's top plates follow m1 and m2 from
        reset, so the first sample no longer dumps their power-up charge into the filter. After
-       the supply ramp fb1 still falls about 0.3 to 0.4 V, which the clamps do not hold, and the
-       clamps' first trip stops two ss_cold samples on a timestep too small (pending list).
+       the supply ramp fb1 fell 0.3 to 0.4 V; the folded branch's mirror cascode is now twice as
+       wide and a follower from vdd, off at rest, feeds the folding cascode once pb1 collapses.
+       The sinks' degeneration is 0.2 V, which brought the Y range at ff, wcs passives and 85 C
+       from 99 to 183 mV (runs/crossings_3.rst). Calibration transients still stop on a timestep
+       too small in some runs, in the supply ramp or at the clamps' first trip, and run again
+       (runs/tran_retried.rst, pending list).
      - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
        calibrate's cal_fold_excursion and tran_retried rows over every transient.
      - partly
