@@ -250,6 +250,10 @@ conveyor was redesigned (R22 to R29).
        (five analog edges a decision) and the calibration 17.1 us instead of 23.3 us; the run
        window formed as rclk and not arm. Every calibration still starts from the supply ramp.
        A transient costs 50,000 to 61,000 iterations, still over the row (runs/cal_iterations_5).
+       At the cold corners Sparse's pivot tolerance made every transient four to five times
+       slower for the same iterations; the calibration transient now sets it to 1e-20. Some
+       transients still stop in or just after the supply ramp and run again
+       (runs/tran_retried.rst).
      - cal_iterations and sar_settle rows at every corner; tran_retried at every corner and in
        the bench's four mismatch samples; ``make`` on a fresh clone; ``.ci/run`` on two cores
        (README).
