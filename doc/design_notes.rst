@@ -409,6 +409,13 @@ Retry row judged the runs without mismatch only
    run again. The six-core clean-clone run on 2683b83 ended SIGNOFF FAIL because its pending row
    had nothing under it. The row now holds the bench's four mismatch samples at every corner.
 
+Rows with samples judged the samples alone
+   With samples = 4 on tran_retried and cal_fold_excursion, run D judged the sixteen sample
+   calibrations only: the ss_cold sensor run with DC, which ran again, counted in no row. Each
+   row now has a twin without samples over the runs without mismatch (tran_retried_nominal,
+   cal_fold_excursion_nominal), added after run D; by that run's logs the first reads 1 at
+   ss_cold and the second 0.271 to 0.283 V.
+
 Crossing table refused two benches
    vg_loop prints each figure twice (filter bypassed and in circuit), which signoff sums up as a
    range, and dxcc_lin prints a second summary line for its mismatch samples. The crossings

@@ -240,7 +240,8 @@ conveyor was redesigned (R22 to R29).
        too small in some runs, in the supply ramp or at the clamps' first trip, and run again
        (runs/tran_retried.rst, pending list).
      - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
-       calibrate's cal_fold_excursion and tran_retried rows over every transient.
+       calibrate's cal_fold_excursion and tran_retried rows over every transient, each with
+       four mismatch samples and a twin row without them.
      - partly
    * - R23
      - A calibration transient cost 73,300 to 76,200 iterations without a retry, against 45,000,
