@@ -27,7 +27,9 @@ run`, run D below), each at the named corner without mismatch unless samples are
 simulated on the schematic: SPICE netlists with junction areas and estimated wire loads. No
 layout exists yet and the model is not built, so no figure comes from an extraction or the
 model. Where a row holds four mismatch samples, signoff judges the samples; the nominal figure
-beside them comes from the bench's own log of the same run.
+beside them comes from the bench's own log of the same run. The commits after 5c583a2 change no
+circuit or bench: they add records, the README's figures and two rows over the runs without
+mismatch (tran_retried_nominal, cal_fold_excursion_nominal), whose figures are in run D's logs.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
