@@ -159,6 +159,11 @@ failed stands on the pending list, and no pending row is without a failure. `.ci
 corners spent the transient reordering the matrix"): at ss_cold a transient took 1,286 s of CPU
 and now takes about 230 to 290 s for the same iterations.
 
+After run D, commit cbbca99 added the rows tran_retried_nominal and cal_fold_excursion_nominal.
+A clean clone of it ran `HOME=$(mktemp -d) bash .ci/run` on all eight cores (run E): SIGNOFF
+OPEN, with tran_retried_nominal failing at ss_cold under its pending row and
+cal_fold_excursion_nominal met; wall 1,153 s, CPU 8,750 s. Run D stands as the two-core record.
+
 ## Layout of the project
 
 | folder | contents |
