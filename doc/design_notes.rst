@@ -444,6 +444,17 @@ fb1 fell after the supply ramp
    overshoot reads 7.1 % at that crossing and 9.4 % at ss, bcs passives and 85 C (9.5 % before).
    With a 4/0.5 um follower, about 3 fF more on pb1, the latter read 10.4 %.
 
+The replica's sample edge kicks the folding nodes
+   In every calibration a folding node of the Xp stage (fa2, mostly the second conveyor's) rises
+   0.25 to 0.31 V at 14.13 us, after the ramp. There the code step and the start of sampling share
+   an edge: the replica's top switches close, the plates' charge pulls m2 up by 0.18 V within
+   0.3 ns (tt waveform), xp2 follows by 35 mV and the Xp pair steers fully for a few ns before the
+   fa2 clamp, which turns on about 6 ns later, catches it. Twice the clamp mirror's gain (8
+   instead of 4) made the rise larger in tt sample 2 (0.311 against 0.303 V), so the clamp is
+   not what sets it. The 30-sample run at ff_cold has it over 0.3 V in 4 of 30 samples
+   (runs/mismatch_30.rst); not mended yet (pending list). Slower top switches or a code step
+   apart from the sample edge are the levers, both changes to the replica's timing.
+
 Follower fall clamps took the Y range
    A first fix put an NMOS follower from vdd on each Xn folding node, twice the cascode's density
    with its gate 0.15 V below the cascode's (a 50 kohm rppd under vbnfb). It held fb1's fall to

@@ -238,7 +238,8 @@ conveyor was redesigned (R22 to R29).
        The sinks' degeneration is 0.2 V, which brought the Y range at ff, wcs passives and 85 C
        from 99 to 183 mV (runs/crossings_3.rst). Calibration transients still stop on a timestep
        too small in some runs, in the supply ramp or at the clamps' first trip, and run again
-       (runs/tran_retried.rst, pending list).
+       (runs/tran_retried.rst, pending list). The replica's sample edge kicks fa2 by 0.25 to
+       0.31 V; over 0.3 V in 4 of 30 ff_cold samples (runs/mismatch_30.rst, pending list).
      - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
        calibrate's cal_fold_excursion and tran_retried rows over every transient, each with
        four mismatch samples and a twin row without them.
