@@ -445,15 +445,21 @@ fb1 fell after the supply ramp
    With a 4/0.5 um follower, about 3 fF more on pb1, the latter read 10.4 %.
 
 The replica's sample edge kicks the folding nodes
-   In every calibration a folding node of the Xp stage (fa2, mostly the second conveyor's) rises
-   0.25 to 0.31 V at 14.13 us, after the ramp. There the code step and the start of sampling share
-   an edge: the replica's top switches close, the plates' charge pulls m2 up by 0.18 V within
-   0.3 ns (tt waveform), xp2 follows by 35 mV and the Xp pair steers fully for a few ns before the
-   fa2 clamp, which turns on about 6 ns later, catches it. Twice the clamp mirror's gain (8
-   instead of 4) made the rise larger in tt sample 2 (0.311 against 0.303 V), so the clamp is
-   not what sets it. The 30-sample run at ff_cold has it over 0.3 V in 4 of 30 samples
-   (runs/mismatch_30.rst); not mended yet (pending list). Slower top switches or a code step
-   apart from the sample edge are the levers, both changes to the replica's timing.
+   In every calibration a folding node of the Xp stage rises 0.25 to 0.31 V at a sample edge:
+   the first conveyor's fa2 in the first pass, the second conveyor's at 14.13 us, the first edge
+   of the second pass. At that edge each bottom plate steps from its threshold tap to its sample
+   tap, (1 - k) dV within a pass and (1 + k) dV at the change of pass, while the top switches
+   close. The top plate has to end at m1 with its bottom on the sample tap, so about 1.2 to 1.6 pC
+   passes into m1 or m2 whatever the order of the moves; the midpoint follows the plate by up to
+   0.22 V before the X loops respond, and the Xp pair steers fully until the fa2 clamp catches
+   the node about 6 ns later. The first account here, the code step and the plates' charge on
+   their own, missed the bottom-plate step. Twice the clamp mirror's gain made the rise larger;
+   break-before-make tap drivers, top switches a fifth as wide and 3 kohm of rppd at each plate
+   moved it by at most 0.016 V (runs/fold_excursion.rst), and the charge has to pass within the
+   375 ns of sampling. The 30-sample run at ff_cold has it over 0.3 V in 4 of 30 samples
+   (runs/mismatch_30.rst); not mended (pending list). Precharging the top plates from a copy of
+   the X common mode, or sampling on a tap the plates already hold, would remove the charge, and
+   both change the replica's scheme.
 
 Follower fall clamps took the Y range
    A first fix put an NMOS follower from vdd on each Xn folding node, twice the cascode's density

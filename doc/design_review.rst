@@ -239,7 +239,9 @@ conveyor was redesigned (R22 to R29).
        from 99 to 183 mV (runs/crossings_3.rst). Calibration transients still stop on a timestep
        too small in some runs, in the supply ramp or at the clamps' first trip, and run again
        (runs/tran_retried.rst, pending list). The replica's sample edge kicks fa2 by 0.25 to
-       0.31 V; over 0.3 V in 4 of 30 ff_cold samples (runs/mismatch_30.rst, pending list).
+       0.31 V, because the bottom plates' step to the sample tap passes through the closing top
+       switches into m1 and m2; over 0.3 V in 4 of 30 ff_cold samples (runs/mismatch_30.rst);
+       three attempts in runs/fold_excursion.rst, pending list.
      - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
        calibrate's cal_fold_excursion and tran_retried rows over every transient, each with
        four mismatch samples and a twin row without them.

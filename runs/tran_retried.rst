@@ -47,6 +47,20 @@ Further trials on the five stopping decks (3.5 us copies, each stop reproduced a
    of every node of the transient against all the project's other decks (gear), and one deck is
    no evidence, so it was not pursued.
 
+Copies of the first microsecond (after run D)
+   The stops in the supply ramp come back in copies of the calibration deck stopped at 1.0 to
+   1.5 us, which take 30 to 40 s: ff_cold samples 14 and 23 of the 30-sample run stop at 0.958 and
+   0.962 us as they did there, and sample 7 stops at 0.973 us with a 5 ns ceiling where it runs
+   through at 10 ns. In the last three steps before the sample 7 stop (vdd 1.75 V) the first
+   conveyor's Xn output gates nb and pb and its folding node fb2 rise 0.15 to 0.18 V: the
+   class-AB loop of the Xn output stage comes on there.
+
+   The comparator output follows vddd and crosses the input bridge's threshold (half the final
+   vddd) just after 1.0 us, so the bridge was suspected. With the bridge's comparator input tied
+   to 0 V, two of five stopping copies ran through and three stopped at exactly the same time
+   points; with a threshold band of 0.3 to 0.7 of vddd on that input alone, the three copies tried
+   stopped at the same points. The bridge is not the cause.
+
 Result
    Not met. The retries stay in the bench (10 ns, then 5 ns at xtrtol 14, then 2 and 1 ns at
    xtrtol 7), each counted in the cal_iterations row, and tran_retried stays on the pending list
