@@ -35,12 +35,17 @@ A free-running level-shifted clock dominated the CPU time
 Replica
 -------
 
-Decay constant 1.9 % longer than R_rep C_rep / 2
+Decay constant 1.9 % off R_rep C_rep / 2
    The replica bench compares the run's decay constant with the product of the DC resistance of
-   the four halves and the capacitance seen at one top plate. The halves' gate-channel
-   capacitance is distributed along the channel and counts only in part, so the two definitions
-   differ by 1.9 % at tt. The filter's own resistors carry the same distributed capacitance, and
-   the divider ratio k is centred on the whole-circuit result at tt.
+   the four halves and the capacitance seen at one top plate. They differed by 1.65 % at tt and
+   1.90 % at ss_hot while the top switches' gates took the level shifter's 0.3 ns edges, which
+   was put down to the halves' distributed gate-channel capacitance. Part of it follows the top
+   switches' opening instead. With their gate driver (below) the difference is 1.30 % at tt and
+   1.53 % at ss_hot; a driver that also opened them slowly, over about 13 ns, brought it to 0.29
+   and 0.90 %, and the calibrated f0 rose by about a code with it, but that driver made most
+   calibration transients stop at the kick (runs/fold_excursion.rst). A fast opening leaves more
+   of the switches' gate charge on the plates, which moves their common level and with it the
+   halves' resistance through the run; the bench does not separate the two effects.
 
 Whole circuit
 -------------
@@ -444,22 +449,30 @@ fb1 fell after the supply ramp
    overshoot reads 7.1 % at that crossing and 9.4 % at ss, bcs passives and 85 C (9.5 % before).
    With a 4/0.5 um follower, about 3 fF more on pb1, the latter read 10.4 %.
 
-The replica's sample edge kicks the folding nodes
-   In every calibration a folding node of the Xp stage rises 0.25 to 0.31 V at a sample edge:
+The replica's sample edge kicked the folding nodes
+   In every calibration a folding node of the Xp stage rose 0.25 to 0.31 V at a sample edge:
    the first conveyor's fa2 in the first pass, the second conveyor's at 14.13 us, the first edge
-   of the second pass. At that edge each bottom plate steps from its threshold tap to its sample
-   tap, (1 - k) dV within a pass and (1 + k) dV at the change of pass, while the top switches
-   close. The top plate has to end at m1 with its bottom on the sample tap, so about 1.2 to 1.6 pC
-   passes into m1 or m2 whatever the order of the moves; the midpoint follows the plate by up to
-   0.22 V before the X loops respond, and the Xp pair steers fully until the fa2 clamp catches
-   the node about 6 ns later. The first account here, the code step and the plates' charge on
-   their own, missed the bottom-plate step. Twice the clamp mirror's gain made the rise larger;
-   break-before-make tap drivers, top switches a fifth as wide and 3 kohm of rppd at each plate
-   moved it by at most 0.016 V (runs/fold_excursion.rst), and the charge has to pass within the
-   375 ns of sampling. The 30-sample run at ff_cold has it over 0.3 V in 4 of 30 samples
-   (runs/mismatch_30.rst); not mended (pending list). Precharging the top plates from a copy of
-   the X common mode, or sampling on a tap the plates already hold, would remove the charge, and
-   both change the replica's scheme.
+   of the second pass. Two charges reach m1 and m2 there, each about half of the midpoints'
+   0.18 V jump. The top switches' gates rose in 0.3 ns straight from the level shifter, and their
+   overlap and channel charge landed on the midpoints, which hold about 0.1 pF, and on the plates
+   and the kick divider, which float on their switches with little capacitance to ground. And each
+   bottom plate steps from its threshold tap to its sample tap while the top switches close, so
+   1.2 to 1.6 pC passes into m1 or m2. Before the X loops respond the Xp pair steers fully, and the
+   fa2 clamp caught the node about 6 ns later. The first account here named the code step and the
+   plates' charge alone. Twice the clamp mirror's gain made the rise larger; break-before-make tap
+   drivers, narrower top switches, rppd at each plate and half the divider's dV moved it by at
+   most 0.026 V, because the plates' charge has to pass within the 375 ns of sampling
+   (runs/fold_excursion.rst). The top switches now have their own gate driver, an inverter from
+   smp and a second with a 0.5/10 um PMOS, so the gate rises to where the switches conduct in
+   about 15 ns, and a 2/0.45 um NMOS, so they still open within a nanosecond. smpl, which lets
+   the shared tap close for the kick, is taken from that gate, so the kick still follows the
+   opening. A slow opening as well (0.5/20 um NMOS) took the excursion lower still, but the
+   shared tap's nand chain then switched slowly and most calibration transients stopped there
+   on a timestep too small. In the calibrate bench at the locked corners (four samples each,
+   schematic) the largest excursion after the ramp is now 0.249, 0.267 and 0.241 V at tt, ss_cold
+   and ff_cold, against 0.298, 0.280 and 0.291 V in run D, and 0.276 V at ss_hot, where the sample
+   edge is not the largest event. The same driver brought the replica's decay constant 0.30 to
+   0.46 % nearer R_rep C_rep / 2 (above).
 
 Follower fall clamps took the Y range
    A first fix put an NMOS follower from vdd on each Xn folding node, twice the cascode's density

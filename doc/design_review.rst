@@ -53,8 +53,9 @@ conveyor was redesigned (R22 to R29).
        with the replica (f0 = 1.09 MHz).
      - blocks function_tt
      - Both bottom plates sit on one shared node through the run, each through its own switch.
-     - replica bench: decay constant against R_rep C_rep / 2 (1.9 % at tt against 1 %, from the
-       distributed gate-channel capacitance; open); calibrate bench at tt.
+     - replica bench: decay constant against R_rep C_rep / 2 (1.30 % at tt and 1.53 % at ss_hot
+       against 1 %, 1.65 and 1.90 % before the top switches' gate driver; part of it follows the
+       switches' opening; open); calibrate bench at tt.
      - yes
    * - R6
      - With 7.4/4 um halves, ss_hot needs vg above what the buffer can give at 3.0 V.
@@ -238,10 +239,13 @@ conveyor was redesigned (R22 to R29).
        The sinks' degeneration is 0.2 V, which brought the Y range at ff, wcs passives and 85 C
        from 99 to 183 mV (runs/crossings_3.rst). Calibration transients still stop on a timestep
        too small in some runs, in the supply ramp or at the clamps' first trip, and run again
-       (runs/tran_retried.rst, pending list). The replica's sample edge kicks fa2 by 0.25 to
-       0.31 V, because the bottom plates' step to the sample tap passes through the closing top
-       switches into m1 and m2; over 0.3 V in 4 of 30 ff_cold samples (runs/mismatch_30.rst);
-       three attempts in runs/fold_excursion.rst, pending list.
+       (runs/tran_retried.rst, pending list). The replica's sample edge kicked fa2 by 0.25 to
+       0.31 V (over 0.3 V in 4 of 30 ff_cold samples, runs/mismatch_30.rst): the top switches'
+       fast gate edge and the bottom plates' step to the sample tap both landed on m1 and m2. The
+       top switches now have a gate driver that turns them on over about 15 ns and still off
+       within a nanosecond (runs/fold_excursion.rst).
+       The largest excursion in the calibrations is now 0.276 V (ss_hot), and at most 0.261 V in
+       the four ff_cold samples that had read over 0.3 V.
      - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
        calibrate's cal_fold_excursion and tran_retried rows over every transient, each with
        four mismatch samples and a twin row without them.
