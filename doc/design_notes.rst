@@ -452,14 +452,16 @@ fb1 fell after the supply ramp
 The replica's sample edge kicked the folding nodes
    In every calibration a folding node of the Xp stage rose 0.25 to 0.31 V at a sample edge:
    the first conveyor's fa2 in the first pass, the second conveyor's at 14.13 us, the first edge
-   of the second pass. Two charges reach m1 and m2 there, each about half of the midpoints'
-   0.18 V jump. The top switches' gates rose in 0.3 ns straight from the level shifter, and their
-   overlap and channel charge landed on the midpoints, which hold about 0.1 pF, and on the plates
-   and the kick divider, which float on their switches with little capacitance to ground. And each
-   bottom plate steps from its threshold tap to its sample tap while the top switches close, so
-   1.2 to 1.6 pC passes into m1 or m2. Before the X loops respond the Xp pair steers fully, and the
-   fa2 clamp caught the node about 6 ns later. The first account here named the code step and the
-   plates' charge alone. Twice the clamp mirror's gain made the rise larger; break-before-make tap
+   of the second pass, where m1 and m2 jumped by about 0.18 V. The top switches' gates rose in
+   0.3 ns straight from the level shifter, and their overlap and channel charge landed on the
+   midpoints, which hold about 0.1 pF, and on the plates and the kick divider, which float on their
+   switches with little capacitance to ground; with the gate slowed the jump fell to about 0.1 V.
+   Each bottom plate also steps from its threshold tap to its sample tap while the top switches
+   close, which passes 1.2 to 1.6 pC into m1 or m2 whatever the order of the moves, but halving
+   the divider's dV, and that charge with it, moved the jumps by 3 to 19 mV, so most of what is
+   left after the slow gate is not accounted for. Before the X loops respond the Xp pair steers fully,
+   and the fa2 clamp caught the node about 6 ns later. The first account here named the code step
+   and the plates' charge alone. Twice the clamp mirror's gain made the rise larger; break-before-make tap
    drivers, narrower top switches, rppd at each plate and half the divider's dV moved it by at
    most 0.026 V, because the plates' charge has to pass within the 375 ns of sampling
    (runs/fold_excursion.rst). The top switches now have their own gate driver, an inverter from
@@ -471,8 +473,10 @@ The replica's sample edge kicked the folding nodes
    on a timestep too small. In the calibrate bench at the locked corners (four samples each,
    schematic) the largest excursion after the ramp is now 0.249, 0.267 and 0.241 V at tt, ss_cold
    and ff_cold, against 0.298, 0.280 and 0.291 V in run D, and 0.276 V at ss_hot, where the sample
-   edge is not the largest event. The same driver brought the replica's decay constant 0.30 to
-   0.46 % nearer R_rep C_rep / 2 (above).
+   edge is not the largest event; in the 30-sample run at ff_cold it reads 0.206 to 0.261 V
+   (0.254 to 0.307 V before). The same driver brought the replica's decay constant 0.30 to
+   0.46 % nearer R_rep C_rep / 2 (above), which raised the calibrated f0 at ff_cold by 0.6 % on
+   average over those samples.
 
 Follower fall clamps took the Y range
    A first fix put an NMOS follower from vdd on each Xn folding node, twice the cascode's density

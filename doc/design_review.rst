@@ -244,8 +244,8 @@ conveyor was redesigned (R22 to R29).
        fast gate edge and the bottom plates' step to the sample tap both landed on m1 and m2. The
        top switches now have a gate driver that turns them on over about 15 ns and still off
        within a nanosecond (runs/fold_excursion.rst).
-       The largest excursion in the calibrations is now 0.276 V (ss_hot), and at most 0.261 V in
-       the four ff_cold samples that had read over 0.3 V.
+       The largest excursion in the calibrations is now 0.276 V (ss_hot), and 0.206 to 0.261 V
+       in the 30-sample run at ff_cold.
      - overload bench at every corner (rows overload_fold_excursion and overload_recovery);
        calibrate's cal_fold_excursion and tran_retried rows over every transient, each with
        four mismatch samples and a twin row without them.

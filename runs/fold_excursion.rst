@@ -8,20 +8,22 @@ first sample edge of the second pass; in the first pass the same edges lifted th
 conveyor's fa2 by about 0.25 V.
 
 What moves
-   Two charges reach m1 and m2 at a sample edge, each about half of the midpoints' 0.18 V jump.
+   m1 and m2 jumped by about 0.18 V at every sample edge.
 
    * The top switches' gates rose in 0.3 ns, straight from the level shifter. Their overlap and
      channel charge (a few tens of femtocoulombs) lands on the midpoints, which hold only about
      0.1 pF of their own and sit behind the resistor halves; the top plates and the kick divider
      float on the bottom-plate switches and have little capacitance to ground, so the whole
-     assembly rose with them, taps included.
+     assembly rose with them, taps included. With the gate slowed the jump fell to about 0.1 V.
    * Each bottom plate steps from its threshold tap to its sample tap, (1 - k) dV within a pass
      and (1 + k) dV at the change of pass, while the top switches close. The top plate must end
      at m1 with its bottom on the sample tap, so about 1.2 pC (1.6 pC at the change of pass)
-     passes into m1 or m2 whatever the order of the two moves.
+     passes into m1 or m2 whatever the order of the two moves. Halving dV, and that charge with
+     it, moved the jumps by 3 to 19 mV, so it is not most of what is left after the slow gate;
+     the rest is not accounted for here.
 
    On the scale of a nanosecond the X loops do not hold the midpoints, so the Xp pair steers fully
-   until the fold clamp catches the node. A third, smaller defect was found on the way: the sample
+   until the fold clamp catches the node. A smaller defect was found on the way: the sample
    tap's switch gate came straight from its shifter and the threshold tap's through a nand and an
    inverter, so for 1.4 ns each plate held two taps and the kick divider collapsed towards its
    middle. It is not what sets the excursion.
@@ -98,4 +100,7 @@ Result
    0.291 V in run D. At ss_hot the sample edge is not the largest event and the figure did not
    move. The calibrated codes are 29, 20, 56 and 10 (29, 19, 55 and 10 in run D; code_error 0, 0,
    1 and 1), and the nominal transients cost 53,535 to 63,410 iterations, up to 5 % more than in
-   run D. The 30-sample record at ff_cold with this driver is in runs/mismatch_30.rst.
+   run D. In the 30-sample run at ff_cold on this commit (runs/mismatch_30.rst) it reads 0.206 to
+   0.261 V, against 0.254 to 0.307 V before, so the project's pending row fold_excursion_mismatch
+   is gone. The driver also raised f0 there by 0.6 % on average, with the replica's decay
+   constant 0.3 % nearer R_rep C_rep / 2.

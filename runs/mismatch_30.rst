@@ -13,7 +13,9 @@ Run
    mismatch``) on commit 3352c72, schematic, then ``python3 benches/mismatch_table.py --samples 30
    build/signoff/mismatch_ff_cold``; its result is below the tt one. The tt record was not made
    again on this commit. An earlier start at ff_cold on commit 30aa974 was stopped after three
-   calibrations.
+   calibrations. Both runs were made again on commit 2ffb7ee, after the replica's top switches got
+   their gate driver (ff_cold with ``-j 5``, tt with ``-j 4``); those results are the last two
+   below.
 
 Result at tt
    Every sample calibrated and gave its figures. BP f0 0.991 to 1.023 MHz (mean 1.0054, sigma
@@ -118,3 +120,106 @@ Result at ff_cold
    sigma   0.0077       0.0124       0.077
    worst   1.0289 (25)  0.9627 (14)  0.196 (4)
    ======  ===========  ===========  ============
+
+Result at ff_cold with the replica's gate driver (commit 2ffb7ee)
+   Every sample calibrated and gave its figures. BP f0 1.0054 to 1.0352 MHz (mean 1.0182, sigma
+   0.0084), Q 0.964 to 1.014 (mean 0.981, sigma 0.012), LP gain -0.157 to +0.198 dB (sigma 0.077
+   dB): bp_f0, bp_q and the LP gain hold in all 30. The folding nodes' largest excursion after the
+   ramp is 0.206 to 0.261 V (0.254 to 0.307 V before), so cal_fold_excursion holds in all 30 with
+   39 mV to spare. f0 lies 0.6 % higher on average than before, because the replica's decay
+   constant moved 0.3 % nearer R_rep C_rep / 2, and the calibrated code lies two above the static
+   search's code in 7 samples (1, 15, 20, 21, 23, 25 and 27; 2 of 30 before); the code_error row
+   judges the nominal run (10 against 9). 15 of the 30 calibrations stopped once (sample 27 twice)
+   in or just after the supply ramp (0.64 to 2.05 us) and ran again; a transient cost 63,029 to
+   67,079 iterations where it ran through, and 73,540 to 107,538 with retries.
+
+   ======  ==========  ===========  ============
+   Sample  f0 (MHz)    Q            LP gain (dB)
+   ======  ==========  ===========  ============
+   1       1.0352      0.9890       -0.140
+   2       1.0096      0.9732       -0.134
+   3       1.0225      0.9782       0.055
+   4       1.0208      0.9813       0.198
+   5       1.0097      0.9735       -0.121
+   6       1.0147      0.9717       -0.055
+   7       1.0092      1.0031       -0.072
+   8       1.0135      0.9786       -0.080
+   9       1.0225      0.9876       -0.017
+   10      1.0226      0.9760       0.042
+   11      1.0219      0.9796       0.011
+   12      1.0122      0.9828       -0.122
+   13      1.0057      0.9784       -0.026
+   14      1.0203      0.9640       0.009
+   15      1.0346      0.9796       -0.157
+   16      1.0109      0.9740       0.042
+   17      1.0149      0.9765       -0.017
+   18      1.0220      0.9742       0.053
+   19      1.0054      0.9761       0.031
+   20      1.0265      1.0138       -0.046
+   21      1.0267      0.9771       -0.062
+   22      1.0143      0.9788       0.027
+   23      1.0261      0.9787       -0.054
+   24      1.0113      0.9713       0.047
+   25      1.0298      1.0056       0.005
+   26      1.0193      0.9744       0.005
+   27      1.0300      1.0079       -0.030
+   28      1.0126      0.9735       0.017
+   29      1.0128      0.9792       -0.105
+   30      1.0071      0.9643       0.064
+   ======  ==========  ===========  ============
+   min     1.0054      0.9640       -0.157
+   max     1.0352      1.0138       0.198
+   mean    1.0182      0.9807       -0.021
+   sigma   0.0084      0.0120       0.077
+   worst   1.0352 (1)  0.9640 (14)  0.198 (4)
+   ======  ==========  ===========  ============
+
+Result at tt with the replica's gate driver (commit 2ffb7ee)
+   Every sample calibrated and gave its figures, and none of the 31 calibrations stopped on a
+   timestep too small (57,861 to 60,844 iterations). BP f0 0.9964 to 1.0225 MHz (mean 1.0102,
+   sigma 0.0071; mean 1.0054 on d083e01), Q 0.978 to 1.003, LP gain -0.165 to +0.175 dB: bp_f0,
+   bp_q and the LP gain hold in all 30. The folding nodes' largest excursion after the ramp is
+   0.210 to 0.282 V. The calibrated code lies within one of the static search's code in 26
+   samples and two above it in samples 1, 12, 15 and 20; the code_error row judges the nominal
+   run (29 against 29).
+
+   ======  ==========  ===========  ============
+   Sample  f0 (MHz)    Q            LP gain (dB)
+   ======  ==========  ===========  ============
+   1       1.0225      1.0026       -0.138
+   2       1.0160      0.9902       -0.127
+   3       1.0115      0.9912       0.045
+   4       1.0125      0.9962       0.175
+   5       1.0042      0.9864       -0.121
+   6       1.0079      0.9839       -0.054
+   7       0.9980      0.9915       -0.052
+   8       1.0050      0.9939       -0.082
+   9       1.0107      0.9990       -0.030
+   10      1.0097      0.9913       0.036
+   11      1.0119      0.9924       0.002
+   12      1.0186      0.9960       -0.122
+   13      1.0118      0.9944       -0.033
+   14      1.0104      0.9796       0.014
+   15      1.0222      0.9948       -0.165
+   16      1.0005      0.9885       0.040
+   17      1.0079      0.9889       -0.015
+   18      1.0118      0.9878       0.047
+   19      0.9984      0.9899       0.026
+   20      1.0200      0.9939       -0.044
+   21      1.0152      0.9901       -0.060
+   22      1.0065      0.9928       0.024
+   23      1.0123      0.9920       -0.055
+   24      1.0012      0.9860       0.047
+   25      1.0172      0.9944       -0.016
+   26      1.0123      0.9888       0.007
+   27      1.0141      0.9911       -0.035
+   28      1.0030      0.9867       0.018
+   29      1.0173      0.9939       -0.104
+   30      0.9964      0.9775       0.055
+   ======  ==========  ===========  ============
+   min     0.9964      0.9775       -0.165
+   max     1.0225      1.0026       0.175
+   mean    1.0102      0.9909       -0.024
+   sigma   0.0071      0.0052       0.073
+   worst   1.0225 (1)  0.9775 (30)  0.175 (4)
+   ======  ==========  ===========  ============

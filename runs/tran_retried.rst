@@ -59,7 +59,19 @@ Copies of the first microsecond (after run D)
    vddd) just after 1.0 us, so the bridge was suspected. With the bridge's comparator input tied
    to 0 V, two of five stopping copies ran through and three stopped at exactly the same time
    points; with a threshold band of 0.3 to 0.7 of vddd on that input alone, the three copies tried
-   stopped at the same points. The bridge is not the cause.
+   stopped at the same points. The bridge is not the cause. With ``.options cshunt=1e-17`` or
+   ``1e-16`` (0.01 or 0.1 fF on every node) two of three stopping copies ran through, and ff_cold
+   sample 23 stopped at 0.695 or 0.963 us instead: the option moves the stops as the others do.
+
+A slow opening of the replica's top switches
+   A gate driver that opened the top switches over about 13 ns (runs/fold_excursion.rst, attempt
+   4) made 18 of 23 ff_cold calibrations of a 30-sample run stop, most of them 15 ns after a kick
+   edge, where the slow gate crosses smpl's threshold and the shared tap's nand chain switches
+   slowly; the ss_cold nominal calibration took 183,440 iterations with its retries. The driver
+   that was kept opens them within a nanosecond, and in the calibrate bench at the locked corners
+   with it (four samples each) only ss_cold sample 2 (2.82 us) and ff_cold sample 2 (1.17 us)
+   stopped, both in or just after the supply ramp; the nominal runs, the ss_cold sensor run with
+   DC among them, ran through.
 
 Result
    Not met. The retries stay in the bench (10 ns, then 5 ns at xtrtol 14, then 2 and 1 ns at
