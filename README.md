@@ -5,8 +5,11 @@ on IHP SG13G2. The filter has its centre frequency at 1.00 MHz with Q = 1 and gi
 current outputs. Two dual-X current conveyors (DXCCII) drive two NMOS triode resistors between
 their balanced Xp and Xn terminals, so the even-order terms of each resistor cancel. At start-up
 a SAR controller sets the resistors' shared gate voltage until a replica time constant matches
-the 4 MHz clock. Until calibration is done, the sensor current at iin is steered into a
-follower of vref, so the filter rests while the replica samples it.
+the 4 MHz clock. The code is then held. At a held code f0 moves about -0.31 % per kelvin
+(schematic, design review R28), so it stays within 5 % of 1.00 MHz only within about 15 K of the
+temperature at which it calibrated. Asserting reset (rst_n low) again calibrates anew. Until
+calibration is done, the sensor current at iin is steered into a follower of vref, so the filter
+rests while the replica samples it.
 
 ```
  iin -+-[after done]-+- n1 --> Y  dxcc 1  Xp --R1a--m1--R1b-- Xn      Zo1 -> ibp
@@ -23,12 +26,14 @@ follower of vref, so the filter rests while the replica samples it.
 ## Results
 
 Figures from the clean-clone `.ci/run` on commit 2ffb7ee under `taskset -c 0,1` (its `signoff
-run`, run G below), each at the named corner without mismatch unless samples are named. All are
-simulated on the schematic: SPICE netlists with junction areas and estimated wire loads. No
-layout exists yet and the model is not built, so no figure comes from an extraction or the
-model. Where a row holds four mismatch samples, signoff judges the samples; the nominal figure
-beside them comes from the bench's own log of the same run. The commits after 2ffb7ee change no
-circuit or bench: they add records and the README's figures.
+run`, run G below), each at the named corner without mismatch unless samples are named. Every
+figure is made with vref at 1.20 V, driven through 2 kohm, and 10 uA into ibias, and no row is
+shown at another reference. vcm follows vref, so the gate voltage that 1.00 MHz needs rises with
+it nearly volt for volt. All are simulated on the schematic: SPICE netlists with junction areas
+and estimated wire loads. No layout exists yet and the model is not built, so no figure comes
+from an extraction or the model. Where a row holds four mismatch samples, signoff judges the
+samples; the nominal figure beside them comes from the bench's own log of the same run. The
+commits after 2ffb7ee change no circuit or bench: they add records and the README's figures.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
