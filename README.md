@@ -158,6 +158,7 @@ transient iterations, which do not depend on the machine's load.
 | overload transient (7 us) | 4 | about 8,000 to 9,500 transient iterations |
 | block decks (vg_table to dump, dxcc_lin with four samples at every corner) at every corner, ctrl_reset and both faults | 63 | seconds each |
 | whole `.ci/run` on a clean clone, two cores (run G) | 1 | 4,578 s wall, 8,991 s CPU |
+| whole `.ci/run` on a clean clone, two cores, on another machine (run I) | 1 | 8,252 s wall, 16,357 s CPU |
 
 Run G is the clean clone of commit 2ffb7ee run as `HOME=$(mktemp -d) taskset -c 0,1 bash
 .ci/run`. It ended SIGNOFF OPEN: every item that failed stands on the pending list, and no
@@ -172,6 +173,13 @@ calibration transients' iterations (59,385 against 57,000 at tt). Run D, the cle
 commit 5c583a2, is the record on a quiet machine; its saving over the 7,867 s of commit 73639a2
 is the pivot tolerance of the calibration transient (design notes, "Cold corners spent the
 transient reordering the matrix").
+
+Run I is the clean clone of commit b3bec02, which changes only the README after 2ffb7ee, run the
+same way on another machine with its other six cores idle. It ended SIGNOFF OPEN with exit 0,
+and `.ci/run` printed `ci wall time: 8252 s` and `ci children cpu: 16357 s (user 16235 s, system
+122 s)`, past both the 6,000 s budget and the 120 minutes. Every calibration transient took
+exactly as many iterations as in run G, stopped attempts included, so each iteration cost this
+machine 1.8 times the CPU time of run G's. The two-core time stands in `signoff/pending`.
 
 ## Layout of the project
 
