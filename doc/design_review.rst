@@ -313,3 +313,10 @@ conveyor was redesigned (R22 to R29).
      - The model carries an even-order term fitted to the thd bench as well as a3.
      - not built yet: the model and its bench rows.
      - no
+   * - R36
+     - The gate voltage that 1.00 MHz needs rises with vref nearly volt for volt, so the figures
+       hold at vref 1.20 V only.
+     - user-facing
+     - The README states the reference of every figure.
+     - none: every bench runs with vref or vcm at 1.20 V.
+     - no
