@@ -145,7 +145,7 @@ and the CPU time of its children.
 CI must land within 120 minutes on a machine that may have only 2 cores. Seconds differ by up to
 1.8 times between machines of the same kind for the same work, so the budget is held in
 transient iterations, which depend on neither the machine nor its load. The calibrate bench
-carries most of CI's CPU time, and its 20 printed counts sum to 1,217,164 in runs G and I. The
+carries most of CI's CPU time, and its 20 printed counts sum to 1,217,164 in runs G, I and J. The
 plan allows that sum to grow at most 1.15 times with the drawn conveyors and 1.3 times with the
 extracted core. No cell is drawn yet, so no extraction's cost ratio has been measured; it is
 measured on a short ss_cold copy of the calibration before any bench moves onto a drawn cell.
@@ -153,7 +153,7 @@ measured on a short ss_cold copy of the calibration before any bench moves onto 
 | run | count in one CI run | cost of each |
 |---|---|---|
 | calibration transient, calibrate bench (4 corners, 16 mismatch samples) | 20 | 53,500 to 65,100 transient iterations where it runs through; in run G ss_cold sample 2 and ff_cold sample 2 stopped in or just after the supply ramp (2.82 and 1.17 us) and ran again at a 5 ns ceiling, 76,648 and 75,664 iterations with the stopped attempt |
-| sum of the calibration transients' printed counts, calibrate bench (runs G and I) | 20 | 1,217,164 transient iterations, 1.00 times the plan's base for the schematic |
+| sum of the calibration transients' printed counts, calibrate bench (runs G, I and J) | 20 | 1,217,164 transient iterations, 1.00 times the plan's base for the schematic |
 | calibration transient with the sensor driving iin (DC, AC at tt and ss_cold) | 4 | 58,603 to 60,073 transient iterations; none ran again in run G |
 | static .ac runs after a calibration, one a code (its code, code 32 and two neighbours), and the sensor's | about 100 | one operating point each |
 | supply ramp of the static deck before the searches of thd, noise and overload (4 us) | 12 | about 6,000 transient iterations |
@@ -164,6 +164,7 @@ measured on a short ss_cold copy of the calibration before any bench moves onto 
 | block decks (vg_table to dump, dxcc_lin with four samples at every corner) at every corner, ctrl_reset and both faults | 63 | seconds each |
 | whole `.ci/run` on a clean clone, two cores (run G) | 1 | 4,578 s wall, 8,991 s CPU |
 | whole `.ci/run` on a clean clone, two cores, on another machine (run I) | 1 | 8,252 s wall, 16,357 s CPU |
+| whole `.ci/run` on a clean clone, two cores, on the machine of run I (run J) | 1 | 6,674 s wall, 13,210 s CPU |
 
 Run G is the clean clone of commit 2ffb7ee run as `HOME=$(mktemp -d) taskset -c 0,1 bash
 .ci/run`. It ended SIGNOFF OPEN: every item that failed stands on the pending list, and no
@@ -184,7 +185,10 @@ same way on another machine with its other six cores idle. It ended SIGNOFF OPEN
 and `.ci/run` printed `ci wall time: 8252 s` and `ci children cpu: 16357 s (user 16235 s, system
 122 s)`, past 120 minutes. Every calibration transient took exactly as many iterations as in
 run G, stopped attempts included, so each iteration cost this machine 1.8 times the CPU time of
-run G's.
+run G's. Run J, the clean clone of commit 2c70593 (README, pending list and design review only),
+ran the same way on the same machine, again with the other six cores idle, and ended SIGNOFF OPEN
+with exit 0 after `ci wall time: 6674 s` and `ci children cpu: 13210 s (user 13106 s, system
+104 s)`, with the same summed iterations.
 
 ## Layout of the project
 
